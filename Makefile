@@ -1,0 +1,63 @@
+# singlespike
+
+PYTHON ?= python3
+CONFIG := signoff/singlespike.toml
+CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BENCHES := ac noise trim loop cmrr supply startup wakeup function
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+.PHONY: all tables size rtl sequencer-check sim corners mc trim flow test check clean
+
+all: rtl
+
+# gm/ID tables and sizing
+tables:
+	$(PYTHON) -m singlespike.tables --out build/tables
+
+size: build/tables
+	$(PYTHON) -m singlespike.size --tables build/tables --out circuits/sizes.spice
+
+build/tables:
+	$(MAKE) tables
+
+# sequencer for d_cosim and its testbench
+rtl: build/rtl/sequencer.vvp build/tb/sequencer_tb.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	$(ICARUS) -s sequencer -o $@ $< $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+build/tb/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv
+	mkdir -p build/tb
+	$(ICARUS) -s sequencer_tb -o $@ tb/sequencer_tb.sv rtl/sequencer.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+sequencer-check: build/tb/sequencer_tb.vvp
+	vvp -n $<
+
+# benches while designing
+sim: rtl
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+corners: rtl
+	for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
+
+mc: rtl
+	signoff sim $(CONFIG) cmrr --corner tt --samples 300
+	signoff sim $(CONFIG) wakeup --corner tt --samples 300
+
+trim:
+	$(PYTHON) -m singlespike.trim --corner $(CORNER)
+
+# sign-off, as CI runs it
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: rtl test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* singlespike common-mode rejection
+
+.include fixture.spice
+
+.param fl_b3=1 fl_b2=0 fl_b1=0 fl_b0=0
+
+* supplies
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* tissue sources and static pins
+vsp tis_p 0 dc 0 ac 1
+vsn tis_n 0 dc 0 ac 0
+ven en 0 {vdd}
+vset set 0 0
+vi2 i2 0 {vdd}
+vi1 i1 0 0
+vi0 i0 0 0
+vf3 f3 0 {fl_b3*vdd}
+vf2 f2 0 {fl_b2*vdd}
+vf1 f1 0 {fl_b1*vdd}
+vf0 f0 0 {fl_b0*vdd}
+
+xfix vdd 0 vdrv tis_p tis_n out en set i2 i1 i0 f3 f2 f1 f0 fixture
+
+.control
+set num_threads=1
+save out
+
+* differential, then common mode at the tissue
+op
+ac lin 1 1k 1k
+let a_dm = mag(v(out))
+alter vsn acmag=1
+ac lin 1 1k 1k
+let a_cm = mag(v(out))
+let cmrr_db = db(ac1.a_dm/a_cm)
+let gain_dm_db = db(ac1.a_dm)
+print gain_dm_db cmrr_db
+.endc

@@ -1,0 +1,39 @@
+* singlespike wake-up body
+
+.include fixture.spice
+.include sequencer_cosim.spice
+
+.param fl_b3=1 fl_b2=0 fl_b1=0 fl_b0=0
+
+* supplies
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* clock and reset with 5 ns edges
+vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+vrst rst_n 0 pwl(0 0 2u 0 2.005u {vdd})
+
+* wake from the relaxed power-down point, power down after recording, wake again
+vwake wake 0 pwl(0 0 {t_wake1} 0 {t_wake1+5n} {vdd} {t_sleep} {vdd} {t_sleep+5n} 0 {t_wake2} 0 {t_wake2+5n} {vdd})
+
+* settle_cycles = 72
+vs7 s7 0 0
+vs6 s6 0 {vdd}
+vs5 s5 0 0
+vs4 s4 0 0
+vs3 s3 0 {vdd}
+vs2 s2 0 0
+vs1 s1 0 0
+vs0 s0 0 0
+
+* quiet tissue, static trim pins
+vi2 i2 0 {vdd}
+vi1 i1 0 0
+vi0 i0 0 0
+vf3 f3 0 {fl_b3*vdd}
+vf2 f2 0 {fl_b2*vdd}
+vf1 f1 0 {fl_b1*vdd}
+vf0 f0 0 {fl_b0*vdd}
+
+xseq vdrv 0 clk rst_n wake s7 s6 s5 s4 s3 s2 s1 s0 bias_en_pin settle_pin ready sequencer_cosim
+xfix vdd 0 vdrv 0 0 out bias_en_pin settle_pin i2 i1 i0 f3 f2 f1 f0 fixture

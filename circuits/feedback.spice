@@ -1,0 +1,32 @@
+* capacitive feedback network
+
+.include sizes.spice
+
+.subckt feedback vss in_p in_n sum_m sum_p out vref vgps vwell
+
+* inverting side
+xc1m sum_m in_p sky130_fd_pr__cap_mim_m3_1 w=10 l={10*fb_c1_units} $ C1, 105 units of 200 fF; C1/C2 centres the gain after loop-gain and buffer losses
+xc2m sum_m out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ C2, one 200 fF unit
+xrpm1 sum_m vgps rm1 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pseudo-resistor, three in series for W/L 0.0083 at the kit's 20 um length limit; wells on vwell, 0.47 V above vref, so the gate keeps 0.1 V of drive at ff_hot
+xrpm2 rm1 vgps rm2 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 um2 of gate in all holds the side-to-side mismatch near 3 %
+xrpm3 rm2 vgps out vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ third of the series
+
+* non-inverting side
+xc1p sum_p in_n sky130_fd_pr__cap_mim_m3_1 w=10 l={10*fb_c1_units} $ matched to xc1m
+xc2p sum_p vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xc2m
+xrpp1 sum_p vgps rp1 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xrpm1
+xrpp2 rp1 vgps rp2 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xrpm2
+xrpp3 rp2 vgps vref vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xrpm3
+
+* load that sets the upper corner
+xcl out vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF puts f_H near 12 kHz with the pair's gm
+
+* estimated bottom-plate and wire loads
+cbpm in_p vss 40f
+cbpp in_n vss 40f
+cb2m out vss 5f
+cb2p vref vss 5f
+cwsm sum_m vss 15f
+cwsp sum_p vss 15f
+
+.ends feedback

@@ -1,0 +1,99 @@
+* Bias current reference
+
+.subckt reference vdd vss bias_en ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell
+
+* Invert the enable
+xp_invert enable_n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter for the four NMOS clamps
+xn_invert enable_n bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter for the four NMOS clamps
+
+* Run the core
+xn_unit nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 nA at gm/ID near 23, 4 um length keeps the ibuf mirror error under 10 %
+xn_wide1 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight put about 72 mV on the degeneration
+xn_wide2 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xn_wide3 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xn_wide4 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xn_wide5 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xn_wide6 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xn_wide7 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xn_wide8 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+xp_feed1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, whole units keep ratios free of narrow-width shifts
+xp_feed2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_feed3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_feed4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_feed5 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_diode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_diode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_diode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_diode4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+xp_diode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA unit, one of five
+
+* Trim the degeneration
+xr_fixed degen trim_a vss sky130_fd_pr__res_high_po_0p35 l=1118 $ 10.5 steps, 1.43 MOhm in all at code 100 for 50 nA
+xr_step4 trim_a trim_b vss sky130_fd_pr__res_high_po_0p35 l=425 $ four steps
+xr_step2 trim_b trim_c vss sky130_fd_pr__res_high_po_0p35 l=212 $ two steps
+xr_step1 trim_c vss vss sky130_fd_pr__res_high_po_0p35 l=106 $ one step, about 8 % of the current
+xn_short4 trim_a ib_trim2 trim_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance under 1 % of the degeneration
+xn_short2 trim_b ib_trim1 trim_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance under 1 % of the degeneration
+xn_short1 trim_c ib_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance under 1 % of the degeneration
+
+* Start the core
+* The injector pulls the PMOS gates down until the core's own current empties kick.
+* Once kick is low, no start-up branch carries current.
+xn_arm kick_ground bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the injector in power-down
+xn_inject pbias kick kick_ground vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA pull the PMOS gates down, 16 um because 0.42/20 fails the zero-supply operating point at ss
+xn_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, empties kick once the core runs
+xp_disarm kick bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, raises kick in power-down
+xc_kick kick vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts kick with the supply on a ramp from zero
+
+* Mirror the outputs
+xp_iota1 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota2 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota3 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota4 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota5 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota6 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota7 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota8 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota9 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_iota10 iota pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, ten make 100 nA
+xp_ips1 ips pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, two make 20 nA
+xp_ips2 ips pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, two make 20 nA
+xn_ibuf1 ibuf nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, two make 100 nA
+xn_ibuf2 ibuf nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, two make 100 nA
+
+* Build vref
+* Trim the vref resistor with the same bits, so the drop below the replica holds at 0.19 V.
+xp_vref1 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, five make 50 nA
+xp_vref2 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, five make 50 nA
+xp_vref3 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, five make 50 nA
+xp_vref4 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, five make 50 nA
+xp_vref5 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, five make 50 nA
+xn_lift vwell vwell vref_core vss sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the follower's gate-source voltage, body effect included
+xn_replica vref_core vref_core vref_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ OTA input pair current density, 60 nA a square
+xr_vref_fixed vref_source vref_a vss sky130_fd_pr__res_high_po_0p35 l=2971 $ 2.66 times xr_fixed, sets the 0.19 V drop below the replica
+xr_vref_step4 vref_a vref_b vss sky130_fd_pr__res_high_po_0p35 l=1131 $ 2.66 times xr_step4
+xr_vref_step2 vref_b vref_c vss sky130_fd_pr__res_high_po_0p35 l=565 $ 2.66 times xr_step2
+xr_vref_step1 vref_c vss vss sky130_fd_pr__res_high_po_0p35 l=282 $ 2.66 times xr_step1
+xn_vref_short4 vref_a ib_trim2 vref_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as xn_short4
+xn_vref_short2 vref_b ib_trim1 vref_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as xn_short2
+xn_vref_short1 vref_c ib_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as xn_short1
+
+* Buffer vref
+* The settle switch hangs the non-inverting summing node, about 21 pF, on vref at every
+* wake-up. The follower sources that charge at once and its 100 nA sink pulls it back,
+* where the bare replica's 4 MOhm would take hundreds of microseconds.
+xn_follow1 vdd vwell vref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two of xn_lift at twice its current, so the follower drops its gate-source voltage exactly
+xn_follow2 vdd vwell vref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second half of the follower
+xn_sink1 vref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, two make the follower's 100 nA
+xn_sink2 vref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, two make the follower's 100 nA
+
+* Clamp the bias lines in power-down
+xp_hold_pbias pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage
+xn_hold_nbias nbias enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage
+xn_hold_iota iota enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage
+xn_hold_ips ips enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage
+xp_hold_ibuf ibuf bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage
+xn_hold_vref vref enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage
+xn_hold_vwell vwell enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.5 um length for low leakage; keeps the vref follower off
+
+.ends reference

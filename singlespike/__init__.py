@@ -1,0 +1,1 @@
+"""singlespike design tools."""

@@ -1,0 +1,277 @@
+"""Transfer and noise measurements."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+HALF_POWER_DB = 10.0 * math.log10(0.5)
+MID_BAND_HZ = 1e3
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+@dataclass
+class Sweep:
+    scale_name: str
+    scale: np.ndarray
+    vectors: dict
+
+    def vector(self, name=None):
+        if name is None:
+            return next(iter(self.vectors.values()))
+        if name not in self.vectors:
+            known = ", ".join(self.vectors)
+            raise MeasurementError(f"no vector {name} (the file has {known})")
+        return self.vectors[name]
+
+
+@dataclass
+class Corners:
+    gain_db: float
+    fl_hz: float
+    fh_hz: float
+
+
+def read_wrdata(path):
+    """Read a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set.
+
+    The first line names the columns. The scale (frequency for .ac and .noise) comes
+    first and only once. Each real vector then takes one column, and each complex vector
+    two, its real and its imaginary part, both headed by the vector's name. This is the
+    layout of ngspice 45. Without wr_singlescale every vector brings its own copy of the
+    scale, and without wr_vecnames there is no header, so neither is accepted here.
+    A real vector written twice in a row would read as one complex vector.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data")
+
+    # Read the header
+    names = lines[0].split()
+    for name in names:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise MeasurementError(f"{path}: the first line is not a header of vector names (set wr_vecnames)")
+    if len(names) < 2:
+        raise MeasurementError(f"{path}: the header names no vector")
+
+    # Parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: garbled number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: value that is not finite in '{line.strip()}'")
+        rows.append(values)
+    data = np.array(rows)
+
+    # Pair the columns of complex vectors
+    vectors = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name in vectors:
+            raise MeasurementError(f"{path}: vector {name} appears twice")
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return Sweep(names[0], data[:, 0], vectors)
+
+
+def _sorted_sweep(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or values.shape != freq.shape:
+        raise MeasurementError("frequency and values must be 1-D and of equal length")
+    if freq.size < 2:
+        raise MeasurementError("a sweep needs at least two points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasurementError("the sweep holds a value that is not finite")
+    if np.any(freq <= 0):
+        raise MeasurementError("frequencies must be positive")
+
+    # Accept either sweep direction
+    order = np.argsort(freq)
+    freq = freq[order]
+    values = values[order]
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("the sweep repeats a frequency")
+    return freq, values
+
+
+def _gain_db(freq, gain):
+    freq, gain = _sorted_sweep(freq, gain)
+    magnitude = np.abs(gain)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("the gain is zero at some frequency")
+    return np.log10(freq), 20.0 * np.log10(magnitude)
+
+
+def _mid_band(log_freq, gain_db, mid_hz):
+    log_mid = math.log10(mid_hz)
+    if not log_freq[0] <= log_mid <= log_freq[-1]:
+        raise MeasurementError(f"the sweep from {10 ** log_freq[0]:.4g} to {10 ** log_freq[-1]:.4g} Hz misses {mid_hz:.4g} Hz")
+    return float(np.interp(log_mid, log_freq, gain_db))
+
+
+def _crossing(log_freq, gain_db, mid_hz, direction):
+    mid_db = _mid_band(log_freq, gain_db, mid_hz)
+    level = mid_db + HALF_POWER_DB
+    log_mid = math.log10(mid_hz)
+
+    # Walk away from the mid-band point, starting at the mid-band point itself
+    if direction < 0:
+        side = log_freq < log_mid
+        path_freq = np.concatenate(([log_mid], log_freq[side][::-1]))
+        path_db = np.concatenate(([mid_db], gain_db[side][::-1]))
+    else:
+        side = log_freq > log_mid
+        path_freq = np.concatenate(([log_mid], log_freq[side]))
+        path_db = np.concatenate(([mid_db], gain_db[side]))
+
+    below = np.nonzero(path_db < level)[0]
+    if below.size == 0:
+        edge = "lower" if direction < 0 else "upper"
+        raise MeasurementError(f"no {edge} -3 dB crossing in the sweep")
+    index = below[0]
+
+    # Interpolate the level in log frequency
+    db_inside, db_outside = path_db[index - 1], path_db[index]
+    f_inside, f_outside = path_freq[index - 1], path_freq[index]
+    share = (db_inside - level) / (db_inside - db_outside)
+    return mid_db, float(10 ** (f_inside + share * (f_outside - f_inside)))
+
+
+def low_corner(freq, gain, mid_hz=MID_BAND_HZ):
+    log_freq, gain_db = _gain_db(freq, gain)
+    return _crossing(log_freq, gain_db, mid_hz, -1)[1]
+
+
+def high_corner(freq, gain, mid_hz=MID_BAND_HZ):
+    log_freq, gain_db = _gain_db(freq, gain)
+    return _crossing(log_freq, gain_db, mid_hz, +1)[1]
+
+
+def transfer_corners(freq, gain, mid_hz=MID_BAND_HZ):
+    log_freq, gain_db = _gain_db(freq, gain)
+    mid_db, fl_hz = _crossing(log_freq, gain_db, mid_hz, -1)
+    fh_hz = _crossing(log_freq, gain_db, mid_hz, +1)[1]
+    return Corners(mid_db, fl_hz, fh_hz)
+
+
+def _density_at(f, freq, density):
+    index = int(np.searchsorted(freq, f))
+    if index < freq.size and freq[index] == f:
+        return float(density[index])
+    below, above = density[index - 1], density[index]
+    if below <= 0 or above <= 0:
+        raise MeasurementError(f"zero density next to {f:.4g} Hz, where the band ends")
+    share = (math.log(f) - math.log(freq[index - 1])) / (math.log(freq[index]) - math.log(freq[index - 1]))
+    return float(math.exp(math.log(below) + share * (math.log(above) - math.log(below))))
+
+
+def integrate_noise(freq, density, f_low, f_high):
+    """Integrated rms of a density in V/rtHz from f_low to f_high."""
+    freq, density = _sorted_sweep(freq, density)
+    density = density.real.astype(float) if np.iscomplexobj(density) else density.astype(float)
+    if np.any(density < 0):
+        raise MeasurementError("negative noise density")
+    if not 0 < f_low < f_high:
+        raise MeasurementError(f"the band {f_low:.4g} to {f_high:.4g} Hz is empty")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise MeasurementError(
+            f"the sweep from {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover {f_low:.4g} to {f_high:.4g} Hz")
+
+    # Add the band's ends to the sweep's own points
+    inside = (freq > f_low) & (freq < f_high)
+    points = np.concatenate(([f_low], freq[inside], [f_high]))
+    values = np.concatenate(([_density_at(f_low, freq, density)], density[inside], [_density_at(f_high, freq, density)]))
+
+    # Sum trapezoids of the squared density
+    power = values ** 2
+    return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(points))))
+
+
+def nef(v_rms, i_supply, temperature_k, bandwidth_hz):
+    for name, value in (("v_rms", v_rms), ("i_supply", i_supply), ("temperature_k", temperature_k), ("bandwidth_hz", bandwidth_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} must be positive, not {value}")
+    thermal_voltage = BOLTZMANN * temperature_k / CHARGE
+    return v_rms * math.sqrt(2 * i_supply / (math.pi * thermal_voltage * 4 * BOLTZMANN * temperature_k * bandwidth_hz))
+
+
+def _ac(arguments):
+    sweep = read_wrdata(arguments.file)
+    gain = sweep.vector(arguments.vector)
+    print(f"read {arguments.file}: {sweep.scale.size} points from {sweep.scale[0]:.4g} to {sweep.scale[-1]:.4g} Hz")
+    corners = transfer_corners(sweep.scale, gain, arguments.mid_band)
+    print(f"gain_db = {corners.gain_db:.6g}")
+    print(f"fh_hz = {corners.fh_hz:.6g}")
+    print(f"fl_hz = {corners.fl_hz:.6g}")
+
+
+def _noise(arguments):
+    sweep = read_wrdata(arguments.file)
+    density = sweep.vector(arguments.vector)
+    if np.iscomplexobj(density):
+        raise MeasurementError("the noise vector is complex, expected a density in V/rtHz")
+    print(f"read {arguments.file}: {sweep.scale.size} points from {sweep.scale[0]:.4g} to {sweep.scale[-1]:.4g} Hz")
+    f_low, f_high = arguments.band
+    v_rms = integrate_noise(sweep.scale, density, f_low, f_high)
+    print(f"vn_uvrms = {v_rms * 1e6:.6g}")
+    if arguments.supply_current is not None:
+        temperature_k = arguments.temperature + ZERO_CELSIUS
+        print(f"nef = {nef(v_rms, arguments.supply_current, temperature_k, f_high - f_low):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m singlespike.measure", description="Measure ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    ac = commands.add_parser("ac", help="mid-band gain and -3 dB corners of an AC sweep")
+    ac.add_argument("file")
+    ac.add_argument("--vector", help="vector to measure (default: the first)")
+    ac.add_argument("--mid-band", type=float, default=MID_BAND_HZ, help="mid-band frequency in Hz (default 1000)")
+    ac.set_defaults(run=_ac)
+
+    noise = commands.add_parser("noise", help="integrated noise of a density in V/rtHz, and NEF")
+    noise.add_argument("file")
+    noise.add_argument("--band", type=float, nargs=2, required=True, metavar=("F_LOW", "F_HIGH"))
+    noise.add_argument("--vector", help="density vector (default: the first)")
+    noise.add_argument("--supply-current", type=float, help="amplifier supply current in A, for NEF")
+    noise.add_argument("--temperature", type=float, default=27.0, help="temperature in C for NEF (default 27)")
+    noise.set_defaults(run=_noise)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (MeasurementError, OSError) as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+"""Wake-up time of the channel."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from singlespike.measure import MeasurementError, read_wrdata
+from singlespike.trim import _log_errors
+
+TEMPLATE = Path("benches/wakeup.sp")
+VVP = Path("build/rtl/sequencer.vvp")
+TOLERANCE_V = 5e-3
+RUN_TIMEOUT_S = 3600
+
+# Wake from the relaxed power-down point, record, power down for 100 us, wake again.
+T_WAKE_RELAXED = 5.2e-6
+T_SLEEP = 400.2e-6
+T_WAKE_RESUME = 500.2e-6
+T_STOP = 900e-6
+
+
+class WakeupError(RuntimeError):
+    pass
+
+
+def settling_time(t, v, target, tolerance, t_from, t_to):
+    """Time from t_from until v enters the band target +- tolerance and stays in it up to t_to."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasurementError("time and value records differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("the record holds a value that is not a number")
+    if t_from < t[0] or t_to > t[-1] or t_to <= t_from:
+        raise MeasurementError(f"the window {t_from:g} to {t_to:g} s lies outside the record")
+
+    # Sample the window's ends
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate([[t_from], t[inside], [t_to]])
+    error = np.abs(np.interp(times, t, v) - target) - tolerance
+    if error[-1] > 0:
+        raise MeasurementError(f"the output is {error[-1] + tolerance:.4g} V from its DC point at {t_to:g} s")
+
+    # Find the last entry into the band
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = error[last] / (error[last] - error[last + 1])
+    return times[last] + fraction * (times[last + 1] - times[last]) - t_from
+
+
+def first_rise(t, v, threshold, t_from, t_to):
+    """Time of the first rising crossing of threshold between t_from and t_to."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    window = np.nonzero((t >= t_from) & (t <= t_to))[0]
+    for index in window[1:]:
+        if v[index - 1] < threshold <= v[index]:
+            fraction = (threshold - v[index - 1]) / (v[index] - v[index - 1])
+            return t[index - 1] + fraction * (t[index] - t[index - 1])
+    raise MeasurementError(f"no rise through {threshold:g} V between {t_from:g} and {t_to:g} s")
+
+
+def wake_time(t, out, ready, out_dc, vdd, t_wake, t_end):
+    """From the wake edge until the output is within the band with the switches open.
+
+    The switches open when ready rises, so the figure is never shorter than that.
+    """
+    entry = settling_time(t, out, out_dc, TOLERANCE_V, t_wake, t_end)
+    release = first_rise(t, ready, vdd / 2, t_wake, t_end) - t_wake
+    return max(entry, release), entry, release
+
+
+def _absolute_includes(text, folder, replacements):
+    def place(match):
+        name = match[1]
+        if name in replacements:
+            return f".include {replacements[name]}"
+        path = Path(name)
+        return f".include {path if path.is_absolute() else (folder / path).resolve()}"
+
+    return re.sub(r"(?m)^\.include\s+(\S+)", place, text)
+
+
+def _cosim_copy(folder, root):
+    """The d_cosim wrapper with the compiled logic linked into the run folder.
+
+    ngspice lowers the case of sim_args, so the path is a lower-case link beside the deck.
+    """
+    vvp = (Path(root) / VVP).resolve()
+    if not vvp.is_file():
+        raise WakeupError(f"{vvp}: no such file (run make rtl)")
+    link = folder / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    text = (Path(root) / "benches/sequencer_cosim.spice").read_text()
+    text, count = re.subn(r'sim_args=\["\$ROOT/build/rtl/sequencer\.vvp"\]', 'sim_args=["./sequencer.vvp"]', text)
+    if count != 1:
+        raise WakeupError("benches/sequencer_cosim.spice names no $ROOT/build/rtl/sequencer.vvp")
+    copy = folder / "sequencer_cosim.spice"
+    copy.write_text(text)
+    return copy
+
+
+def decks(header, netlist, template, folder, root):
+    """The operating-point deck in recording mode and the transient deck, alike device for device.
+
+    Both hold the same devices in the same order, so a mismatch sample draws the same
+    values in each. The operating point drives the macro's bias_en and settle from the
+    bench and leaves the sequencer's outputs on spare nodes.
+    """
+    template = Path(template)
+    body = _absolute_includes(template.read_text(), template.parent.resolve(),
+                              {"sequencer_cosim.spice": _cosim_copy(folder, root)})
+    timing = f".param t_wake1={T_WAKE_RELAXED:g} t_sleep={T_SLEEP:g} t_wake2={T_WAKE_RESUME:g}"
+    head = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body, timing]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    sequenced = re.compile(r"(?m)^(xseq .*) bias_en_pin settle_pin (\S+ sequencer_cosim)$")
+    if not sequenced.search(body):
+        raise WakeupError(f"{template}: no sequencer line that drives bias_en_pin and settle_pin")
+    idle = sequenced.sub(r"\1 bias_en_idle settle_idle \2", body)
+    operating = ["* recording operating point", *head[:2], idle, timing,
+                 "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0",
+                 ".control", *control, "op", "let out_dc_v = v(out)", "print out_dc_v", ".endc", ".end", ""]
+    transient = ["* sequenced wake-up", *head,
+                 ".control", *control, "save out ready", f"tran 1u {T_STOP:g}", "wrdata wakeup.txt v(out) v(ready)", ".endc", ".end", ""]
+    return "\n".join(operating), "\n".join(transient)
+
+
+def _run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    print(f"running {name}.sp", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_TIMEOUT_S)
+    except FileNotFoundError:
+        raise WakeupError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise WakeupError(f"{name}.sp ran past {RUN_TIMEOUT_S} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = _log_errors(log)
+    problems += [line.strip() for line in log.splitlines() if "mismatched XSPICE" in line]
+    if done.returncode != 0 or problems:
+        raise WakeupError(f"{name}.sp failed: {(problems or [f'exit code {done.returncode}'])[0]}")
+    return log
+
+
+def measure(header, netlist, template, folder, root="."):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    operating, transient = decks(header, netlist, template, folder, root)
+
+    # Take the recording DC point
+    log = _run(folder, "operating", operating)
+    found = re.findall(r"(?m)^out_dc_v\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise WakeupError("the operating point printed no out_dc_v")
+    out_dc = float(found[0])
+
+    # Settle after both wake edges
+    _run(folder, "transient", transient)
+    sweep = read_wrdata(folder / "wakeup.txt")
+    out = np.real(sweep.vector("v(out)"))
+    ready = np.real(sweep.vector("v(ready)"))
+    vdd = float(np.max(ready))
+    relaxed = wake_time(sweep.scale, out, ready, out_dc, vdd, T_WAKE_RELAXED, T_SLEEP)
+    resumed = wake_time(sweep.scale, out, ready, out_dc, vdd, T_WAKE_RESUME, T_STOP)
+    return out_dc, relaxed, resumed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m singlespike.wakeup", description=__doc__)
+    parser.add_argument("--template", default=str(TEMPLATE))
+    options = parser.parse_args(argv)
+    try:
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise WakeupError(f"{', '.join(missing)} not set; this runs as the sign-off command bench")
+        out_dc, relaxed, resumed = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                           options.template, os.environ["SIGNOFF_DIR"])
+    except (WakeupError, MeasurementError) as error:
+        print(f"wakeup: error: {error}", file=sys.stderr)
+        return 1
+    print(f"out_dc_v = {out_dc:.6f}")
+    for name, (total, entry, release) in (("relaxed", relaxed), ("resumed", resumed)):
+        print(f"t_settle_{name}_us = {entry * 1e6:.3f}")
+        print(f"t_release_{name}_us = {release * 1e6:.3f}")
+        print(f"t_wake_{name}_us = {total * 1e6:.3f}")
+    print(f"t_wake_us = {max(relaxed[0], resumed[0]) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

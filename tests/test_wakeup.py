@@ -1,0 +1,103 @@
+"""Wake-up settling time on records with known answers."""
+
+import numpy as np
+import pytest
+
+from singlespike.measure import MeasurementError
+from singlespike.wakeup import decks, settling_time, wake_time
+
+
+def exponential(start, tau, t_from=10e-6, stop=400e-6):
+    t = np.linspace(0, stop, 4001)
+    v = 0.9 + np.where(t < t_from, start, start * np.exp(-(t - t_from) / tau))
+    return t, v
+
+
+@pytest.mark.parametrize("start", [0.2, -0.2])
+@pytest.mark.parametrize("tau", [20e-6, 50e-6])
+def test_exponential_entry(start, tau):
+    t, v = exponential(start, tau)
+    expected = tau * np.log(abs(start) / 5e-3)
+    found = settling_time(t, v, 0.9, 5e-3, 10e-6, 400e-6)
+    assert found == pytest.approx(expected, rel=2e-3)
+
+
+def test_last_entry_counts_after_an_overshoot():
+    t = np.linspace(0, 300e-6, 3001)
+    v = 0.9 + np.interp(t, [0, 50e-6, 100e-6, 150e-6, 300e-6], [0.1, 0.0, 0.02, 0.0, 0.0])
+    found = settling_time(t, v, 0.9, 5e-3, 0.0, 300e-6)
+    assert found == pytest.approx(150e-6 - 50e-6 * 5e-3 / 0.02, rel=1e-3)
+
+
+def test_already_settled_is_zero():
+    t = np.linspace(0, 100e-6, 101)
+    assert settling_time(t, np.full_like(t, 0.901), 0.9, 5e-3, 0.0, 100e-6) == 0.0
+
+
+def test_unsettled_at_the_end_fails():
+    t, v = exponential(0.2, 200e-6)
+    with pytest.raises(MeasurementError):
+        settling_time(t, v, 0.9, 5e-3, 10e-6, 400e-6)
+
+
+def test_drift_out_of_the_band_fails():
+    t = np.linspace(0, 400e-6, 4001)
+    v = 0.9 + 20.0 * t
+    with pytest.raises(MeasurementError):
+        settling_time(t, v, 0.9, 5e-3, 0.0, 400e-6)
+
+
+def test_window_outside_the_record_fails():
+    t, v = exponential(0.2, 20e-6)
+    with pytest.raises(MeasurementError):
+        settling_time(t, v, 0.9, 5e-3, 10e-6, 500e-6)
+
+
+def test_not_a_number_fails():
+    t, v = exponential(0.2, 20e-6)
+    v[7] = np.nan
+    with pytest.raises(MeasurementError):
+        settling_time(t, v, 0.9, 5e-3, 10e-6, 400e-6)
+
+
+def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
+    vvp = tmp_path / "build/rtl/sequencer.vvp"
+    vvp.parent.mkdir(parents=True)
+    vvp.write_text("")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
+    template = tmp_path / "benches/wakeup.sp"
+    template.write_text("* body\n.include sequencer_cosim.spice\n"
+                        "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n"
+                        "xfix vdd out bias_en_pin settle_pin fixture\n")
+    operating, transient = decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
+    assert "bias_en_idle settle_idle ready sequencer_cosim" in operating
+    assert "bias_en_pin settle_pin ready sequencer_cosim" in transient
+    devices = lambda text: [line.split()[0] for line in text.splitlines() if line[:1] and line[0] in "xXmM"]
+    assert devices(operating) == devices(transient)
+    assert 'sim_args=["./sequencer.vvp"]' in (tmp_path / "sequencer_cosim.spice").read_text()
+
+
+def test_wake_time_waits_for_the_release():
+    t = np.linspace(0, 300e-6, 3001)
+    out = 0.9 + np.where(t < 50e-6, 0.1 * (1 - t / 50e-6), 0.0)
+    ready = np.where(t > 120e-6, 1.8, 0.0)
+    total, entry, release = wake_time(t, out, ready, 0.9, 1.8, 10e-6, 300e-6)
+    assert entry == pytest.approx(50e-6 * (1 - 5e-3 / 0.1) - 10e-6, rel=1e-3)
+    assert release == pytest.approx(110e-6, abs=0.2e-6)
+    assert total == release
+
+
+def test_wake_time_after_a_release_step():
+    t = np.linspace(0, 300e-6, 3001)
+    out = 0.9 + np.where(t < 120e-6, 0.0, 0.02 * np.exp(-(t - 120e-6) / 20e-6))
+    ready = np.where(t > 120e-6, 1.8, 0.0)
+    total, entry, release = wake_time(t, out, ready, 0.9, 1.8, 10e-6, 300e-6)
+    assert total == entry
+    assert entry == pytest.approx(110e-6 + 20e-6 * np.log(4), rel=2e-3)
+
+
+def test_no_release_fails():
+    t = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasurementError):
+        wake_time(t, np.full_like(t, 0.9), np.zeros_like(t), 0.9, 1.8, 10e-6, 300e-6)
