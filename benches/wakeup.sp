@@ -9,8 +9,8 @@
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock and reset with 5 ns edges
-vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+* clock, its edges written by the runner, and reset with 5 ns edges
+vclk clk 0 pwl(clock_edges)
 vrst rst_n 0 pwl(0 0 2u 0 2.005u {vdd})
 
 * wake from the relaxed power-down point, power down after recording, wake again

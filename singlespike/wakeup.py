@@ -17,11 +17,18 @@ VVP = Path("build/rtl/sequencer.vvp")
 TOLERANCE_V = 5e-3
 RUN_TIMEOUT_S = 3600
 
-# Wake from the relaxed power-down point, record, power down for 100 us, wake again.
+# Wake from the relaxed power-down point and record for five R C2 at f_L = 110 Hz, so a
+# slow electrode error shows at the output. Then power down for 100 us and wake again.
 T_WAKE_RELAXED = 5.2e-6
-T_SLEEP = 400.2e-6
-T_WAKE_RESUME = 500.2e-6
-T_STOP = 900e-6
+T_SLEEP = 8.0002e-3
+T_WAKE_RESUME = 8.1002e-3
+T_STOP = 9.0e-3
+CLOCK_PERIOD = 1e-6
+CLOCK_EDGE = 5e-9
+
+# The clock runs while the sequencer changes state and stops once it records. No analog
+# node sees it, and a running clock would cost every 0.5 us a time step.
+CLOCK_RUNS = ((0.0, 200e-6), (7.9e-3, 8.4e-3))
 
 
 class WakeupError(RuntimeError):
@@ -77,6 +84,17 @@ def wake_time(t, out, ready, out_dc, vdd, t_wake, t_end):
     return max(entry, release), entry, release
 
 
+def clock_edges(runs=CLOCK_RUNS, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
+    """PWL points of a clock that runs in the given windows and rests low between them."""
+    points = [(0.0, "0")]
+    for start, stop in runs:
+        cycles = round((stop - start) / period)
+        for cycle in range(cycles):
+            rise = start + cycle * period + period / 2
+            points += [(rise, "0"), (rise + edge, "{vdd}"), (rise + period / 2, "{vdd}"), (rise + period / 2 + edge, "0")]
+    return " ".join(f"{time:.9g} {level}" for time, level in points)
+
+
 def _absolute_includes(text, folder, replacements):
     def place(match):
         name = match[1]
@@ -118,6 +136,9 @@ def decks(header, netlist, template, folder, root):
     template = Path(template)
     body = _absolute_includes(template.read_text(), template.parent.resolve(),
                               {"sequencer_cosim.spice": _cosim_copy(folder, root)})
+    if "pwl(clock_edges)" not in body:
+        raise WakeupError(f"{template}: no clock source written as pwl(clock_edges)")
+    body = body.replace("pwl(clock_edges)", f"pwl({clock_edges()})")
     timing = f".param t_wake1={T_WAKE_RELAXED:g} t_sleep={T_SLEEP:g} t_wake2={T_WAKE_RESUME:g}"
     head = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body, timing]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -130,7 +151,7 @@ def decks(header, netlist, template, folder, root):
                  "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0",
                  ".control", *control, "op", "let out_dc_v = v(out)", "print out_dc_v", ".endc", ".end", ""]
     transient = ["* sequenced wake-up", *head,
-                 ".control", *control, "save out ready", f"tran 1u {T_STOP:g}", "wrdata wakeup.txt v(out) v(ready)", ".endc", ".end", ""]
+                 ".control", *control, "save out ready", f"tran 5u {T_STOP:g}", "wrdata wakeup.txt v(out) v(ready)", ".endc", ".end", ""]
     return "\n".join(operating), "\n".join(transient)
 
 

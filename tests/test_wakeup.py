@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from singlespike.measure import MeasurementError
-from singlespike.wakeup import decks, settling_time, wake_time
+from singlespike.wakeup import WakeupError, clock_edges, decks, settling_time, wake_time
 
 
 def exponential(start, tau, t_from=10e-6, stop=400e-6):
@@ -67,7 +67,7 @@ def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
     template = tmp_path / "benches/wakeup.sp"
-    template.write_text("* body\n.include sequencer_cosim.spice\n"
+    template.write_text("* body\n.include sequencer_cosim.spice\nvclk clk 0 pwl(clock_edges)\n"
                         "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n"
                         "xfix vdd out bias_en_pin settle_pin fixture\n")
     operating, transient = decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
@@ -101,3 +101,27 @@ def test_no_release_fails():
     t = np.linspace(0, 300e-6, 3001)
     with pytest.raises(MeasurementError):
         wake_time(t, np.full_like(t, 0.9), np.zeros_like(t), 0.9, 1.8, 10e-6, 300e-6)
+
+
+def test_clock_runs_only_in_its_windows():
+    words = clock_edges(runs=((0.0, 3e-6), (10e-6, 12e-6)), period=1e-6, edge=5e-9).split()
+    times = [float(word) for word in words[0::2]]
+    levels = words[1::2]
+    assert times == sorted(times)
+    rises = [times[index] for index in range(1, len(times)) if levels[index] == "{vdd}" and levels[index - 1] == "0"]
+    assert len(rises) == 5
+    assert rises[0] == pytest.approx(0.5e-6 + 5e-9)
+    assert rises[3] == pytest.approx(10.5e-6 + 5e-9)
+    assert levels[-1] == "0"
+
+
+def test_template_without_a_clock_fails(tmp_path):
+    vvp = tmp_path / "build/rtl/sequencer.vvp"
+    vvp.parent.mkdir(parents=True)
+    vvp.write_text("")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
+    template = tmp_path / "benches/wakeup.sp"
+    template.write_text("xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
+    with pytest.raises(WakeupError):
+        decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
