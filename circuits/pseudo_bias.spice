@@ -7,11 +7,11 @@ xmd ips ips vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=32 ad=4.64 as=4.64 pd=3
 
 * divide by 64 through a pmos diode
 * The replica needs about 10 pA a code step, far below what a single mirror ratio
-* reaches, so one unit is folded into a 64-finger diode and copied back down.
+* reaches, so one unit is folded into a 56-finger diode and copied back down.
 xmn1 pdiv ips vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of xmd, 0.62 nA
-xmpd pdiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 nf=64 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 64 fingers, 10 pA a finger
+xmpd pdiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=16 nf=56 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 56 fingers, 11 pA a finger; the default code then sits near 130 Hz, leaving trim range both ways
 xmp1 ndiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of xmpd
-xmnd ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ code unit diode, 10 pA
+xmnd ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ code unit diode, 11 pA
 
 * code-weighted sinks, one unit always on
 xmu0 vrep ndiv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ base unit, so code 0 still biases the gate

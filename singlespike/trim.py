@@ -182,6 +182,12 @@ def cells_netlist(root="."):
         if not path.is_file():
             raise TrimError(f"{path}: no such file")
         lines.append(f".include {path}")
+
+    # Add the kit's standard cells, which drive the benches' digital pins
+    kit = library_path().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not kit.is_file():
+        raise TrimError(f"{kit}: no such file")
+    lines.append(f".include {kit}")
     return "\n".join(lines + [""])
 
 
