@@ -232,14 +232,19 @@ def _ac(arguments):
     print(f"fl_hz = {corners.fl_hz:.6g}")
 
 
-def _noise(arguments):
+def _density(arguments):
     sweep = read_wrdata(arguments.file)
     density = sweep.vector(arguments.vector)
     if np.iscomplexobj(density):
         raise MeasurementError("the noise vector is complex, expected a density in V/rtHz")
     print(f"read {arguments.file}: {sweep.scale.size} points from {sweep.scale[0]:.4g} to {sweep.scale[-1]:.4g} Hz")
+    return sweep.scale, density
+
+
+def _noise(arguments):
+    freq, density = _density(arguments)
     f_low, f_high = arguments.band
-    v_rms = integrate_noise(sweep.scale, density, f_low, f_high)
+    v_rms = integrate_noise(freq, density, f_low, f_high)
     print(f"vn_uvrms = {v_rms * 1e6:.6g}")
     if arguments.supply_current is not None:
         temperature_k = arguments.temperature + ZERO_CELSIUS
@@ -256,12 +261,8 @@ def release_noise(freq, density, f_low, f_high, charge_gain):
 
 
 def _release(arguments):
-    sweep = read_wrdata(arguments.file)
-    density = sweep.vector(arguments.vector)
-    if np.iscomplexobj(density):
-        raise MeasurementError("the noise vector is complex, expected a density in V/rtHz")
-    print(f"read {arguments.file}: {sweep.scale.size} points from {sweep.scale[0]:.4g} to {sweep.scale[-1]:.4g} Hz")
-    step = release_noise(sweep.scale, density, *arguments.band, arguments.charge_gain)
+    freq, density = _density(arguments)
+    step = release_noise(freq, density, *arguments.band, arguments.charge_gain)
     print(f"release_noise_3sigma_mv = {step * 1e3:.6g}")
 
 

@@ -10,6 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from singlespike import tables
 from singlespike.measure import MeasurementError, low_corner, read_wrdata
 
 CODES = tuple(range(16))
@@ -76,13 +77,10 @@ def code_bits(code):
 # Header from the kit
 
 def library_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TrimError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise TrimError(f"{path}: no such file")
-    return path
+    try:
+        return tables.library_path()
+    except tables.TableError as error:
+        raise TrimError(str(error)) from None
 
 
 def build_header(corner, library=None):
