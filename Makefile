@@ -4,11 +4,11 @@ PYTHON ?= python3
 CONFIG := signoff/singlespike.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := ac noise trim loop cmrr supply startup wakeup function
+BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl sequencer-check sim corners mc trim flow test check clean
+.PHONY: all tables size rtl sequencer-check sim corners mc trim model flow test check clean
 
 all: rtl
 
@@ -49,6 +49,9 @@ mc: rtl
 
 trim:
 	$(PYTHON) -m singlespike.trim --corner $(CORNER)
+
+model:
+	$(PYTHON) -m singlespike.model --corner $(CORNER)
 
 # sign-off, as CI runs it
 test:
