@@ -8,9 +8,9 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl sequencer-check sim corners mc trim model flow test check clean
+.PHONY: all tables size rtl cells sequencer-check sim corners mc trim model flow test check clean
 
-all: rtl
+all: rtl cells
 
 # gm/ID tables and sizing
 tables:
@@ -36,11 +36,22 @@ build/tb/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv
 sequencer-check: build/tb/sequencer_tb.vvp
 	vvp -n $<
 
+# stock OpenROAD flow, and the routed netlist as kit cells for the supply bench
+flow:
+	bash flow/run.sh
+
+cells: build/rtl/sequencer_cells.spice
+
+build/rtl/sequencer_cells.spice: rtl/sequencer.sv flow/config.mk flow/constraint.sdc singlespike/cells_netlist.py
+	bash flow/run.sh
+	mkdir -p build/rtl
+	$(PYTHON) -m singlespike.cells_netlist
+
 # benches while designing
-sim: rtl
+sim: rtl cells
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-corners: rtl
+corners: rtl cells
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
 
 mc: rtl
@@ -57,7 +68,7 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
+check: rtl cells test
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,0 +1,22 @@
+# Sequencer flow configuration
+
+PROJECT_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME = sequencer
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/sequencer.sv
+export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Time both Liberty corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Size the block
+# The cells take about 36 % of the core, which leaves room for the port
+# buffers, the clock tree and hold repair.
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4

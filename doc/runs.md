@@ -1,0 +1,25 @@
+# Recorded runs outside CI
+
+These runs are too long or too many for CI, or were made once before the corners counted as closed. Each line names the command that made it. Every figure is from the schematic on transistors.
+
+## Crossings of the specification's ranges
+
+The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V. The crossings below swap the supply, and the trim runs swap the passives against the transistors. They were made with `signoff sim signoff/singlespike.toml BENCH --corner CORNER --at vdd=V` and `python3 -m singlespike.trim --corner PROCESS ...`. Every block kept working and every row held.
+
+| crossing | gain (dB) | f_H (kHz) | noise (uVrms) | PM (deg) | PM settle (deg) | A_OL (dB) | start-up (us) | wake-up (us) | P active (uW) | I power-down (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 70 C, 1.62 V | 39.52 | 14.9 | 6.02 | 92.2 | 94.6 | 74.1 | 10.8 | 98.3 | 5.71 | 1.01 |
+| ss, 0 C, 1.98 V | 39.61 | 11.7 | 4.95 | 91.3 | 96.3 | 76.8 | 11.0 | 98.3 | 5.45 | 0.17 |
+
+| trim crossing | f_L at the default code (Hz) | code picked | f_L held (Hz) |
+|---|---|---|---|
+| ss transistors, low passives | 126.5 | 7 | 108.2 |
+| ff transistors, high passives | 135.4 | 6 | 111.9 |
+| tt transistors, high passives | 102.1 | 9 | 113.3 |
+| tt transistors, low passives | 169.4 | 5 | 116.4 |
+| ss, 0 C, 1.98 V | 75.8 | 12 | 109.2 |
+| ff, 70 C, 1.62 V | 216.7 | 3 | 116.8 |
+
+The release noise estimate misses its own row at both crossings (16.1 mV and 12.1 mV three-sigma), as it does at the five corners.
+
+Not run at the crossings yet: the tone gain after a sequenced wake-up, and CMRR.
