@@ -20,6 +20,6 @@ The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V
 | ss, 0 C, 1.98 V | 75.8 | 12 | 109.2 |
 | ff, 70 C, 1.62 V | 216.7 | 3 | 116.8 |
 
-The release noise estimate misses its own row at both crossings (16.1 mV and 12.1 mV three-sigma), as it does at the five corners.
+The tone gain after a sequenced wake-up is 39.50 dB at ff, 70 C, 1.62 V and 39.56 dB at ss, 0 C, 1.98 V.
 
-Not run at the crossings yet: the tone gain after a sequenced wake-up, and CMRR.
+Two results fall short. The release noise estimate misses its own row at both crossings (16.1 mV and 12.1 mV three-sigma), as it does at the five corners. CMRR over 20 mismatch samples at the default code is 71.5 dB or more at ss, 0 C, 1.98 V, but only 54.7 dB in the worst sample at ff, 70 C, 1.62 V, where the untrimmed low corner sits near 217 Hz and the pseudo-resistor mismatch weighs more at 1 kHz. CMRR is a stretch row held at tt, so this gates nothing, and it is kept here as a known weakness.
