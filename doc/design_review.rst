@@ -70,7 +70,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - S1
      - The OTA's noise while settling is frozen on the summing nodes when the settle switches open, and the output steps by about 118 times that charge error. Devices are silent in a transient, so the wake-up rows cannot see it.
      - Breaks wake-up in a share of wakes
-     - Not fixed yet. The case held: the settle-mode .noise estimate gives a three-sigma output step of about 14 mV at tt, where 4.5 mV is allowed.
+     - Not fixed yet. The case held, and is worse than estimated: the settle-mode .noise estimate gives a three-sigma output step of 12 to 16 mV over the corners, where 4.5 mV is allowed. Of its 40 uVrms at tt, about 31 uVrms comes from vref's follower and the rest from the OTA. Even with both noise sources ideal, kT/C on each summing node (about 13 uVrms on 24 pF) leaves 6.6 mV three-sigma at the output, so no switch timing alone meets the row at this capacitor size. Closing it needs larger C1 and C2, a quieter vref, or both.
      - The project's own row release_noise, from the noise bench at every corner (listed in signoff/pending).
    * - S2
      - A wake-up bench that ends 0.3 ms after release cannot see an output error that grows over several R C2 from a slow electrode recovery.

@@ -25,7 +25,7 @@ TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     || { tail -n 20 "$work/flow.log" >&2; fail "the stock flow failed"; }
 
 # Time the routed design one corner at a time
-# Each session loads only its own corner's Liberty, so that no clock
+# Each openroad run loads only its own corner's Liberty, so that no clock
 # latency from one corner is mixed into the other.
 declare -A slack
 for corner in slow fast; do

@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from singlespike.measure import BOLTZMANN, ZERO_CELSIUS, MeasurementError, integrate_noise, read_wrdata, transfer_corners
-from singlespike.trim import DEFAULT_CODE, TrimError, _log_errors, build_header, cells_netlist, code_bits, resolve_corner
+from singlespike.trim import (DEFAULT_CODE, TrimError, _log_errors, build_header, cells_netlist, code_bits, resolve_corner,
+                              signoff_conditions)
 
 BAND_HZ = (100.0, 7000.0)
 MID_BAND_HZ = 1e3
@@ -716,15 +717,7 @@ def kit_netlist(root="."):
 
 
 def _signoff_mode(arguments):
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set; give --corner to run from the command line")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise ModelError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    vdd, temp = signoff_conditions(ModelError)
     print(f"model at {os.environ.get('SIGNOFF_CORNER', '?')}: {vdd:g} V, {temp:g} C", flush=True)
     result = compare(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                      vdd, temp, arguments.fixture)

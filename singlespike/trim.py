@@ -365,16 +365,20 @@ def report(result, corner_vdd, corner_temp):
     return 1
 
 
-def _signoff_mode(arguments):
+def signoff_conditions(error=TrimError):
+    """The supply and temperature of a command bench, from signoff's SIGNOFF_* variables."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise TrimError(f"{', '.join(missing)} not set; give --corner to trim from the command line")
+        raise error(f"{', '.join(missing)} not set; give --corner to run from the command line")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except ValueError:
-        raise TrimError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+        raise error("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+
+
+def _signoff_mode(arguments):
+    vdd, temp = signoff_conditions()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "")
     print(f"trim search at {corner}: {vdd:g} V, {temp:g} C" + (f", mismatch seed {seed}" if seed else ""), flush=True)

@@ -60,13 +60,18 @@ def test_not_a_number_fails():
         settling_time(t, v, 0.9, 5e-3, 10e-6, 400e-6)
 
 
-def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
-    vvp = tmp_path / "build/rtl/sequencer.vvp"
+def project(root):
+    """A project tree with a compiled sequencer and its wrapper; returns the template's path."""
+    vvp = root / "build/rtl/sequencer.vvp"
     vvp.parent.mkdir(parents=True)
     vvp.write_text("")
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
-    template = tmp_path / "benches/wakeup.sp"
+    (root / "benches").mkdir()
+    (root / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
+    return root / "benches/wakeup.sp"
+
+
+def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
+    template = project(tmp_path)
     template.write_text("* body\n.include sequencer_cosim.spice\nvclk clk 0 pwl(clock_edges)\n"
                         "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n"
                         "xfix vdd out bias_en_pin settle_pin fixture\n")
@@ -116,12 +121,7 @@ def test_clock_runs_only_in_its_windows():
 
 
 def test_template_without_a_clock_fails(tmp_path):
-    vvp = tmp_path / "build/rtl/sequencer.vvp"
-    vvp.parent.mkdir(parents=True)
-    vvp.write_text("")
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
-    template = tmp_path / "benches/wakeup.sp"
+    template = project(tmp_path)
     template.write_text("xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
     with pytest.raises(WakeupError):
         decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
