@@ -20,9 +20,36 @@ singlespike is one neural spike recording channel for SKY130 at 1.8 V. The elect
  └──────────────────────────────────────────────────────┘
 ```
 
+## Blocks
+
+| block | file | holds | supply current at tt |
+|---|---|---|---|
+| reference | circuits/reference.spice | weak-inversion beta multiplier on res_high_po, start-up injector, 3-bit trim, output mirrors, vref follower, power-down clamps of every bias line | 0.48 uA, with the currents it sends out |
+| ota | circuits/ota.spice | telescopic cascode with its bias branches | 2.07 uA |
+| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs, pseudo-resistor stacks, the 2.45 pF load that sets f_H | 0 |
+| pseudo_bias | circuits/pseudo_bias.spice | code-weighted replica that sets the pseudo-resistor gates, and the gate pull-off in power-down | within the reference's |
+| switches | circuits/switches.spice | settle switches across both pseudo-resistors, and the join between the summing nodes in power-down | 0 |
+| buffer | circuits/buffer.spice | pfet_01v8_lvt source follower with its body on its source | 0.4 uA |
+| channel, singlespike | circuits/channel.spice, circuits/singlespike.spice | the levels above | 3.0 uA |
+| sequencer | rtl/sequencer.sv | wake sequence behind a kit clock gate | in the power-down figure below |
+
+The currents come from the startup bench (the reference with its loads) and the noise bench (the OTA's branches) at tt, and their sum matches the supply bench's 5.40 uW. The macro `singlespike` has these ports.
+
+| pin | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in_p, in_n | input | recording and reference electrodes, each through its own C1 |
+| out | output | buffered output for a 1 pF ADC sampling capacitor |
+| bias_en | input | from the sequencer: 1 runs the channel, 0 powers it down |
+| settle | input | from the sequencer: 1 closes the fast-settle switches |
+| ib_trim2..0 | input | reference current trim, about 8 % a step, 100 nominal |
+| fl_trim3..0 | input | pseudo-resistor bias code, f_L roughly proportional to code + 1, 1000 nominal |
+
+The sequencer (`sequencer` in rtl/sequencer.sv) takes clk, rst_n, wake and settle_cycles[7:0], and drives bias_en, settle and ready. It starts the bias, waits 24 cycles, closes the settle switches for settle_cycles (clamped to 48 to 160), then opens them and raises ready on the same edge.
+
 ## Results
 
-Every figure below comes from the schematic on transistors (no layout is drawn yet), from one `signoff run signoff/singlespike.toml` over the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process). The figures come from the run made before the CI run recorded below.
+Every figure below comes from the schematic on transistors (no layout is drawn yet), from the `signoff run signoff/singlespike.toml` of the clean-clone CI run recorded at the end of this file. It covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them.
 
 | row | limit | least | greatest | worst at |
 |---|---|---|---|---|
@@ -32,19 +59,25 @@ Every figure below comes from the schematic on transistors (no layout is drawn y
 | high corner into 1 pF (Hz) | at least 7000 | 11281 | 15448 | ss_cold |
 | wake-up, worse of two starts (us) | at most 200 | 98.3 | 98.3 | tt |
 | wake-up over 8 mismatch samples (us) | at most 200 | 98.3 | 98.3 | tt |
-| power-down current (nA), analog blocks only | at most 100 | 0.14 | 1.09 | ff_hot |
-| active power at tt (uW) | at most 9.5 | 5.39 | 5.39 | tt |
+| power-down current, with the sequencer as kit cells (nA) | at most 100 | 6.6 | 60.1 | ff_hot |
+| active power at tt (uW) | at most 9.5 | 5.40 | 5.40 | tt |
+| tone gain after a sequenced wake-up, tt (dB) | 38.5 to 40.5 | 39.61 | 39.61 | tt |
 | tone gain after a sequenced wake-up (dB) | 38.5 to 40.5 | 39.41 | 39.71 | ff_cold |
 | phase margin, recording (deg) | at least 60 | 90.7 | 92.3 | ff_cold |
 | phase margin, settle switches closed (deg) | at least 45 | 94.9 | 95.8 | ff_hot |
 | reference start-up (us) | at most 20 | 10.3 | 11.8 | ss_cold |
+| model against transistors, integrated noise (%) | at most 10 | 0.38 | 2.46 | ff_hot |
 | sequencer testbench failures, unknown outputs | 0 | 0 | 0 | |
+| sequencer slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | 0.213 | 0.694 | fast |
+| sequencer DRC violations after routing | 0 | 0 | 0 | |
 | CMRR at 1 kHz, 20 mismatch samples (dB, stretch) | at least 70 | 69.9 | 82.8 | tt |
 | NEF at tt (stretch) | at most 3.5 | 3.49 | 3.49 | tt |
 | low corner at the default code (Hz, printed) | | 68.2 | 229.4 | |
 | release noise estimate, three sigma (mV, own row) | at most 4.5 | 12.0 | 16.2 | ff_hot |
 
-Not met or not built yet, and listed in signoff/pending: the model and its agreement row, the sequencer's OpenROAD flow and slack rows, the release noise estimate, the drawn and extracted core, the power-down current with the sequencer as kit-cell transistors, the datasheet, two of the four planted faults, and the runs at the specification's crossings. The CMRR stretch row misses by 0.1 dB in one sample of 20.
+The release noise row is the project's own. It estimates, from .noise in settle mode, the output step that noise frozen on the summing nodes gives when the settle switches open, which a noiseless transient cannot show. It is not met and stands in signoff/pending, with the drawn and extracted core, the datasheet, the layout fault and the logic's clock power while recording. The CMRR stretch row misses by 0.1 dB in one sample of 20. The gain and high corner rows ask for the extracted core, and are judged on the schematic until it is drawn.
+
+Runs outside CI, at the crossings of the specification's ranges, are recorded in doc/runs.md. Design failures met on the way, with their causes and fixes, are in doc/failures.md, and the review of the plan is in doc/design_review.rst.
 
 ## Using it
 
@@ -86,4 +119,4 @@ make check
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make check`. The wall time of its last run on a clean clone with 8 cores is given below.
+`.ci/run` installs the Python packages and runs `make check`, which builds the sequencer for Icarus and through the stock OpenROAD flow, runs pytest, then `signoff run` and prints signoff/pending. Its run on a clean clone with an empty HOME took 7 min 26 s of wall time on 8 cores (38.6 CPU minutes) and ended SIGNOFF OPEN, with every failing item on the pending list.
