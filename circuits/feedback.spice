@@ -8,7 +8,7 @@
 xc1m sum_m in_p sky130_fd_pr__cap_mim_m3_1 w=10 l={10*fb_c1_units} $ C1, 105 units of 200 fF; C1/C2 centres the gain after loop-gain and buffer losses
 xc2m sum_m out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ C2, one 200 fF unit
 xrpm1 sum_m vgps rm1 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pseudo-resistor, three in series for W/L 0.0083 at the kit's 20 um length limit; wells on vwell, 0.47 V above vref, so the gate keeps 0.1 V of drive at ff_hot
-xrpm2 rm1 vgps rm2 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 um2 of gate in all holds the side-to-side mismatch near 3 %
+xrpm2 rm1 vgps rm2 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 um2 of gate in all, above the 20 um2 that the CMRR budget asks of each pseudo-resistor
 xrpm3 rm2 vgps out vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ third of the series
 
 * non-inverting side

@@ -3,7 +3,7 @@
 .subckt switches vdd vss sum_m sum_p out vref settle bias_en
 
 * settle switches, equal so their charge is common mode
-xsm sum_m settle out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 3 kOhm at ss_cold, pole with C1 above 2 MHz; about 0.1 fC injected
+xsm sum_m settle out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8.6 kOhm at ss_cold with body effect puts its pole with C1 near 880 kHz, over five times the settle loop's crossover; about 0.3 fC of channel charge
 xsp sum_p settle vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xsm
 
 * join gate drive

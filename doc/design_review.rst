@@ -55,7 +55,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - R9
      - A minimum nfet_01v8 settle switch at ss_cold puts a pole near 60 kHz inside a settle loop that crosses near 160 kHz.
      - Breaks settle-mode phase margin
-     - Equal nfet_01v8_lvt settle switches, whose pole with C1 lies above 2 MHz.
+     - Equal nfet_01v8_lvt settle switches. At ss_cold their on-resistance is 8.6 kOhm, which puts the pole with C1 near 880 kHz against a settle-loop crossover of 131 kHz.
      - Loop bench in settle mode at every corner (95 degrees or more).
    * - R10
      - Clocked transients at five corners and eight mismatch samples take 38 to 71 minutes of CI on two cores.
