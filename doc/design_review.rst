@@ -16,7 +16,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - A sequencer clocked in power-down draws about 0.3 uA, and leakage alone reaches tens of nA at ff_hot. d_cosim draws no current, so the supply bench cannot see it.
      - Breaks power-down current
      - A kit clock gate (sky130_fd_sc_hd__dlclkp) opens on wake, so no flip-flop toggles while off. The power-down budget is 30 nA analog, 50 nA logic and 20 nA margin.
-     - The Icarus testbench checks that the gated clock is quiet while off (sequencer rows). The supply bench does not yet run the synthesized sequencer as kit-cell transistors, so its power-down figure holds the analog blocks alone (listed in signoff/pending).
+     - The Icarus testbench checks that the gated clock is quiet while off (sequencer rows). The supply bench runs the routed sequencer as kit-cell transistors, off with its clock running, on the macro's supply: 6.6 to 60 nA in all at the five corners. Its clock power while recording is not in the active figure yet (listed in signoff/pending).
    * - R2
      - After a long power-down one summing node leaks away while the other holds, and the restoring step kicks one electrode by about 6 mV, which takes tens of ms to recover through 100 MOhm.
      - Breaks wake-up
