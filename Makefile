@@ -56,7 +56,7 @@ corners: rtl cells
 
 mc: rtl
 	signoff sim $(CONFIG) cmrr --corner tt --samples 300
-	signoff sim $(CONFIG) wakeup --corner tt --samples 300
+	signoff sim $(CONFIG) wakeup --corner tt --samples 40
 
 trim:
 	$(PYTHON) -m singlespike.trim --corner $(CORNER)

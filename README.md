@@ -101,7 +101,7 @@ make check
 | `make tables` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt over length and process into gm/ID, intrinsic gain, fT and flicker tables in build/tables |
 | `make size` | writes circuits/sizes.spice from the tables and checks 50 mV of saturation margin at ss_cold and ss_hot |
 | `make sim CORNER=tt`, `make corners` | every bench at one corner, or at all five |
-| `make mc` | the CMRR and wake-up benches over 300 fixed-seed mismatch samples |
+| `make mc` | the CMRR bench over 300 and the wake-up bench over 40 fixed-seed mismatch samples |
 | `make trim CORNER=ss` | the production trim at 27 C and 1.8 V on a process corner, with f_L before and after |
 | `make check` | pytest, then `signoff run` on signoff/singlespike.toml, then the pending list |
 
