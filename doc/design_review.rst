@@ -21,7 +21,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - After a long power-down one summing node leaks away while the other holds, and the restoring step kicks one electrode by about 6 mV, which takes tens of ms to recover through 100 MOhm.
      - Breaks wake-up
      - A transmission gate joins the two summing nodes while bias_en is low, so drift and the restoring step are common mode.
-     - The wake-up bench starts once from the power-down operating point with relaxed electrodes and records for 8 ms after release at every corner and over 8 mismatch samples.
+     - The wake-up bench starts once from the power-down operating point with relaxed electrodes and records for 16 ms after release at every corner and over 8 mismatch samples.
    * - R3
      - settle_cycles of 0 releases the switches before the reference runs, and 255 releases them after 258 us.
      - Breaks wake-up for legal pin values
@@ -75,5 +75,5 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - S2
      - A wake-up bench that ends 0.3 ms after release cannot see an output error that grows over several R C2 from a slow electrode recovery.
      - Wake-up bench blind to a slow error
-     - The relaxed start now records for 8 ms after the wake edge, more than five R C2 at the trimmed 110 Hz, and the output must stay within 5 mV throughout.
-     - Wake-up bench at every corner and over 8 mismatch samples. The largest deviation after release at tt is 0.6 mV.
+     - The relaxed start now records for 16 ms after the wake edge, five R C2 at the specification's lowest low corner of 50 Hz, and the output must stay within 5 mV throughout. The bench runs at the default code, whose low corner is 68 Hz or more at every corner.
+     - Wake-up bench at every corner and over 8 mismatch samples.

@@ -17,18 +17,19 @@ VVP = Path("build/rtl/sequencer.vvp")
 TOLERANCE_V = 5e-3
 RUN_TIMEOUT_S = 3600
 
-# Wake from the relaxed power-down point and record for five R C2 at f_L = 110 Hz, so a
-# slow electrode error shows at the output. Then power down for 100 us and wake again.
+# Wake from the relaxed power-down point and record for five R C2 at the specification's
+# lowest low corner (50 Hz), so a slow electrode error shows at the output. Then power
+# down for 100 us and wake again.
 T_WAKE_RELAXED = 5.2e-6
-T_SLEEP = 8.0002e-3
-T_WAKE_RESUME = 8.1002e-3
-T_STOP = 9.0e-3
+T_SLEEP = 16.0002e-3
+T_WAKE_RESUME = 16.1002e-3
+T_STOP = 17.0e-3
 CLOCK_PERIOD = 1e-6
 CLOCK_EDGE = 5e-9
 
 # The clock runs while the sequencer changes state and stops once it records. No analog
 # node sees it, and a running clock would cost every 0.5 us a time step.
-CLOCK_RUNS = ((0.0, 200e-6), (7.9e-3, 8.4e-3))
+CLOCK_RUNS = ((0.0, 200e-6), (15.9e-3, 16.4e-3))
 
 
 class WakeupError(RuntimeError):

@@ -23,3 +23,16 @@ The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V
 The tone gain after a sequenced wake-up is 39.50 dB at ff, 70 C, 1.62 V and 39.56 dB at ss, 0 C, 1.98 V.
 
 Two results fall short. The release noise estimate misses its own row at both crossings (16.1 mV and 12.1 mV three-sigma), as it does at the five corners. CMRR over 20 mismatch samples at the default code is 71.5 dB or more at ss, 0 C, 1.98 V, but only 54.7 dB in the worst sample at ff, 70 C, 1.62 V, where the untrimmed low corner sits near 217 Hz and the pseudo-resistor mismatch weighs more at 1 kHz. CMRR is a stretch row held at tt, so this gates nothing, and it is kept here as a known weakness.
+
+## Mismatch run
+
+`make mc` ran the CMRR bench over 300 fixed-seed mismatch samples and the wake-up bench over 40, both at tt. The run took 4 min 24 s on 8 cores.
+
+| figure | samples | least | greatest | below the row's limit |
+|---|---|---|---|---|
+| CMRR at 1 kHz (dB, stretch row, at least 70) | 300 | 67.3 | 105.9 | 11 samples |
+| wake-up (us, at most 200) | 40 | 98.3 | 98.3 | none |
+| largest output error from release to 16 ms, relaxed start (mV) | 40 | | 2.6 | none over 5 mV |
+| largest output error after the resumed start (mV) | 40 | | 1.0 | none over 5 mV |
+
+The two error rows were read from the wake-up runs' records (build/signoff/singlespike.sim.wakeup) against each sample's own recording operating point. The relaxed start shows the slow error that mismatch leaves after a start from the power-down point, and its worst sample stays at about half of the 5 mV band.
