@@ -45,3 +45,11 @@ A second analysis in the same ngspice run reports mismatched co-simulator port c
 ## Transients with the sequencer ran for minutes
 
 A kit buffer on the 1 MHz clock switches every half period, and a 4 ms tone run took 8.5 minutes. The clock now reaches the co-simulation bridge through a resistor alone, since the bridge sees only the threshold crossing, and the run takes about 2.5 minutes.
+
+## Wake-up bench ended before a slow error could show
+
+The first wake-up bench stopped 0.3 ms after release, while an error left on an electrode or by pseudo-resistor mismatch grows at the output over several R C2. The relaxed start now records for 16 ms, five R C2 at 50 Hz, with the bench clock stopped while the sequencer records so that the run stays short. Over 40 mismatch samples at tt the largest error after release is 2.6 mV.
+
+## Settle switches were said to be under 3 kOhm at ss_cold
+
+The note beside the settle switches came from a hand estimate. A simulation at ss_cold with the body effect of a 0.6 V source gives 8.6 kOhm, which still puts the pole with C1 near 880 kHz, over five times the settle loop's crossover of 131 kHz. The note now gives the simulated figure.
