@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -13,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from singlespike.measure import BOLTZMANN, ZERO_CELSIUS, MeasurementError, integrate_noise, read_wrdata, transfer_corners
-from singlespike.trim import (DEFAULT_CODE, TrimError, _log_errors, build_header, cells_netlist, code_bits, resolve_corner,
+from singlespike import spice
+from singlespike.trim import (DEFAULT_CODE, TrimError, build_header, cells_netlist, code_bits, resolve_corner,
                               signoff_conditions)
 
 BAND_HZ = (100.0, 7000.0)
@@ -561,20 +561,10 @@ def channel_deck(header, netlist, fixture, vdd):
 
 
 def _run(folder, name, text, temperature_c, timeout=RUN_TIMEOUT_S):
-    (folder / f"{name}.sp").write_text(text)
-    print(f"running {name}.sp", flush=True)
     start = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}.sp ran past {timeout} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = _log_errors(log)
-    if done.returncode != 0 or problems:
-        raise ModelError(f"{name}.sp failed: {(problems or [f'exit code {done.returncode}'])[0]}")
+    log, problems = spice.run(folder, name, text, timeout, ModelError)
+    if problems:
+        raise ModelError(f"{name}.sp failed: {problems[0]}")
 
     # Check that every analysis ran at the corner's temperature
     temperatures = [float(found) for found in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
@@ -602,9 +592,6 @@ def compare(header, netlist, folder, vdd, temperature_c, fixture=FIXTURE):
         if not Path(path).is_file():
             raise ModelError(f"{path}: no such file")
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     for stale in [*(folder / name for name in OUTPUTS), *folder.glob("pseudo_*.txt")]:
         stale.unlink(missing_ok=True)
 

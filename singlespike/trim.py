@@ -4,13 +4,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from singlespike import tables
+from singlespike import spice, tables
 from singlespike.measure import MeasurementError, low_corner, read_wrdata
 
 CODES = tuple(range(16))
@@ -252,11 +251,6 @@ def search_deck(header, netlist, template, vdd, temp):
     return "\n".join(lines)
 
 
-def _log_errors(log):
-    return [line.strip() for line in log.splitlines()
-            if line.lstrip().lower().startswith("error") or "aborted" in line.lower()]
-
-
 def _check_temperatures(log, expected):
     seen = {}
     current = None
@@ -290,30 +284,18 @@ def run_search(header, netlist, template, folder, vdd, temp, timeout=RUN_TIMEOUT
             raise TrimError(f"{path}: no such file")
     check_template(Path(template).read_text(), str(template))
 
-    # Write the deck
+    # Clear the last run's sweeps
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     for stale in list(folder.glob("trim_*.txt")) + list(folder.glob("held_*.txt")):
         stale.unlink()
-    (folder / "trim.sp").write_text(search_deck(header, netlist, template, vdd, temp))
 
     # Run ngspice once for every code and condition
-    print(f"running {2 * len(CODES)} AC sweeps in one ngspice run in {folder}", flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise TrimError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise TrimError(f"ngspice ran past {timeout} s") from None
-    (folder / "trim.log").write_text(result.stdout + result.stderr)
-    problems = [f"ngspice: {line}" for line in _log_errors(result.stdout + result.stderr)[:5]]
-    if result.returncode != 0:
-        problems.append(f"ngspice exited with {result.returncode}")
+    print(f"{2 * len(CODES)} AC sweeps in one ngspice run", flush=True)
+    log, errors = spice.run(folder, "trim", search_deck(header, netlist, template, vdd, temp), timeout, TrimError)
+    problems = [f"ngspice: {line}" for line in errors[:5]]
     conditions = {"trim": (TRIM_VDD, TRIM_TEMP), "held": (vdd, temp)}
     expected = {(phase, code): condition[1] for phase, condition in conditions.items() for code in CODES}
-    problems += _check_temperatures(result.stdout, expected)
+    problems += _check_temperatures(log, expected)
 
     # Measure f_L of every code
     fl = {phase: {} for phase in conditions}

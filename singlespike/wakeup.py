@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from singlespike import spice
 from singlespike.measure import MeasurementError, read_wrdata
-from singlespike.trim import _log_errors
 
 TEMPLATE = Path("benches/wakeup.sp")
 VVP = Path("build/rtl/sequencer.vvp")
@@ -157,21 +156,10 @@ def decks(header, netlist, template, folder, root):
 
 
 def _run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    print(f"running {name}.sp", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError:
-        raise WakeupError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise WakeupError(f"{name}.sp ran past {RUN_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = _log_errors(log)
+    log, problems = spice.run(folder, name, text, RUN_TIMEOUT_S, WakeupError)
     problems += [line.strip() for line in log.splitlines() if "mismatched XSPICE" in line]
-    if done.returncode != 0 or problems:
-        raise WakeupError(f"{name}.sp failed: {(problems or [f'exit code {done.returncode}'])[0]}")
+    if problems:
+        raise WakeupError(f"{name}.sp failed: {problems[0]}")
     return log
 
 
