@@ -119,4 +119,4 @@ make check
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make check`, which builds the sequencer for Icarus and through the stock OpenROAD flow, runs pytest, then `signoff run` and prints signoff/pending. Its last run on a clean clone with an empty HOME took 6 min 53 s of wall time on 8 cores (35.1 CPU minutes) and ended SIGNOFF OPEN, with every failing item on the pending list.
+`.ci/run` installs the Python packages and runs `make check`, which builds the sequencer for Icarus and through the stock OpenROAD flow, runs pytest, then `signoff run` and prints signoff/pending. Its last run on a clean clone with an empty HOME took 6 min 46 s of wall time on 8 cores (34.6 CPU minutes) and ended SIGNOFF OPEN, with every failing item on the pending list.
