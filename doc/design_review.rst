@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here.
+The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
 
 .. list-table::
    :header-rows: 1
@@ -46,17 +46,17 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - An nfet_01v8 pair of 400 um2 gives about 5 uVrms of flicker noise, 6.0 uVrms in all and an NEF of 4.1.
      - Noise margin, NEF
      - nfet_01v8_lvt pair of 2 x 600 um2, sized from the flicker column of the tables.
-     - Noise bench at every corner (4.9 to 5.9 uVrms), NEF 3.46 at tt.
+     - Noise bench at every corner (4.99 to 6.04 uVrms), NEF 3.49 at tt.
    * - R8
      - A 15 % conductance mismatch between small pseudo-resistors holds CMRR near 62 dB at a 300 Hz low corner.
      - CMRR (stretch)
      - Each pseudo-resistor has 30 um2 of gate in three series devices.
-     - CMRR bench over 20 mismatch samples at tt (70.5 dB or more). The run at code 1111 has not been made yet.
+     - CMRR bench over 20 mismatch samples at tt (69.9 dB in the worst sample, so the stretch row misses narrowly). The run at code 1111 has not been made yet.
    * - R9
      - A minimum nfet_01v8 settle switch at ss_cold puts a pole near 60 kHz inside a settle loop that crosses near 160 kHz.
      - Breaks settle-mode phase margin
-     - Equal nfet_01v8_lvt settle switches. At ss_cold their on-resistance is 8.6 kOhm, which puts the pole with C1 near 880 kHz against a settle-loop crossover of 131 kHz.
-     - Loop bench in settle mode at every corner (95 degrees or more).
+     - Equal nfet_01v8_lvt settle switches. A scratch operating point at ss_cold gives 8.6 kOhm of on-resistance, which puts the pole with C1 near 880 kHz against the loop bench's settle-mode crossover of 131 kHz.
+     - Loop bench in settle mode at every corner (94.9 degrees or more).
    * - R10
      - Clocked transients at five corners and eight mismatch samples take 38 to 71 minutes of CI on two cores.
      - CI time
@@ -70,7 +70,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - S1
      - The OTA's noise while settling is frozen on the summing nodes when the settle switches open, and the output steps by about 118 times that charge error. Devices are silent in a transient, so the wake-up rows cannot see it.
      - Breaks wake-up in a share of wakes
-     - Not fixed yet. The case held, and is worse than estimated: the settle-mode .noise estimate gives a three-sigma output step of 12 to 16 mV over the corners, where 4.5 mV is allowed. Of its 40 uVrms at tt, about 31 uVrms comes from vref's follower and the rest from the OTA. Even with both noise sources ideal, kT/C on each summing node (about 13 uVrms on 24 pF) leaves 6.6 mV three-sigma at the output, so no switch timing alone meets the row at this capacitor size. Closing it needs larger C1 and C2, a quieter vref, or both.
+     - Not fixed yet. The case held, and is worse than estimated: the settle-mode .noise estimate gives a three-sigma output step of 12 to 16 mV over the corners, where 4.5 mV is allowed. Of its 40 uVrms at tt, about 31 uVrms comes from vref's follower and the rest from the OTA, as scratch .noise runs with vref held by a large capacitor showed. Even with both noise sources ideal, kT/C on each summing node (about 13 uVrms on 24 pF) leaves 6.6 mV three-sigma at the output, so no switch timing alone meets the row at this capacitor size. Closing it needs larger C1 and C2, a quieter vref, or both.
      - The project's own row release_noise, from the noise bench at every corner (listed in signoff/pending).
    * - S2
      - A wake-up bench that ends 0.3 ms after release cannot see an output error that grows over several R C2 from a slow electrode recovery.
