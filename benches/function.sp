@@ -35,7 +35,7 @@ vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 
 xseq vdrv 0 clk rst_n wake s7 s6 s5 s4 s3 s2 s1 s0 bias_en settle ready sequencer_cosim
-xfix vdd 0 vdrv tis_p 0 out bias_en settle i2 i1 i0 f3 f2 f1 f0 fixture
+xfix vdd 0 vdrv tis_p 0 out bias_en settle ready i2 i1 i0 f3 f2 f1 f0 fixture
 
 .meas tran t_ready when v(ready)={vdd/2} rise=1
 

@@ -16,6 +16,7 @@ xen 0 in_n electrode voffset=-20m
 * static pins through kit buffers
 ven en 0 {vdd}
 vset set 0 {settle_on*vdd}
+vrec rec 0 {(1-settle_on)*vdd}
 vi2 i2 0 {vdd}
 vi1 i1 0 0
 vi0 i0 0 0
@@ -25,6 +26,7 @@ vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 xbe en 0 0 vdrv vdrv bias_en sky130_fd_sc_hd__buf_2
 xbs set 0 0 vdrv vdrv settle sky130_fd_sc_hd__buf_2
+xbr rec 0 0 vdrv vdrv record sky130_fd_sc_hd__buf_2
 xbi2 i2 0 0 vdrv vdrv ib_trim2 sky130_fd_sc_hd__buf_2
 xbi1 i1 0 0 vdrv vdrv ib_trim1 sky130_fd_sc_hd__buf_2
 xbi0 i0 0 0 vdrv vdrv ib_trim0 sky130_fd_sc_hd__buf_2
@@ -40,7 +42,7 @@ xota vdd 0 sum_p sum_m amp_o iota ota
 vinj amp amp_o dc 0 ac 0
 iinj 0 amp dc 0 ac 0
 xfb 0 in_p in_n sum_m sum_p amp vref vgps vwell feedback
-xsw vdd 0 sum_m sum_p amp vref settle bias_en switches
+xsw vdd 0 sum_m sum_p amp vref settle record bias_en switches
 xbuf vdd 0 amp out ibuf buffer
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 

@@ -12,6 +12,7 @@ vdrv vdrv 0 {vdd}
 * recording, then power-down from 100 us
 ven en 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
 vset set 0 0
+vrec rec 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
 vi2 i2 0 {vdd}
 vi1 i1 0 0
 vi0 i0 0 0
@@ -20,7 +21,7 @@ vf2 f2 0 {fl_b2*vdd}
 vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 
-xfix vdd 0 vdrv 0 0 out en set i2 i1 i0 f3 f2 f1 f0 fixture
+xfix vdd 0 vdrv 0 0 out en set rec i2 i1 i0 f3 f2 f1 f0 fixture
 
 * sequencer as kit cells from the routed netlist, off, on the macro's supply
 * d_cosim draws no current, so the logic's leakage and the clock it still sees while

@@ -12,6 +12,7 @@ vdrv vdrv 0 {vdd}
 vsig tis_p 0 dc 0 ac 1
 ven en 0 {vdd}
 vset set 0 0
+vrec rec 0 {vdd}
 vi2 i2 0 {vdd}
 vi1 i1 0 0
 vi0 i0 0 0
@@ -20,4 +21,4 @@ vf2 f2 0 {fl_b2*vdd}
 vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 
-xfix vdd 0 vdrv tis_p 0 out en set i2 i1 i0 f3 f2 f1 f0 fixture
+xfix vdd 0 vdrv tis_p 0 out en set rec i2 i1 i0 f3 f2 f1 f0 fixture

@@ -36,4 +36,4 @@ vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 
 xseq vdrv 0 clk rst_n wake s7 s6 s5 s4 s3 s2 s1 s0 bias_en_pin settle_pin ready sequencer_cosim
-xfix vdd 0 vdrv 0 0 out bias_en_pin settle_pin i2 i1 i0 f3 f2 f1 f0 fixture
+xfix vdd 0 vdrv 0 0 out bias_en_pin settle_pin ready i2 i1 i0 f3 f2 f1 f0 fixture

@@ -141,7 +141,7 @@ def headroom_deck(corner):
         "ven bias_en 0 {vdd}",
         "xep 0 in_p electrode voffset=30m",
         "xen 0 in_n electrode voffset=-20m",
-        "xdut vdd 0 in_p in_n out bias_en 0 vdd 0 0 vdd 0 0 0 singlespike",
+        "xdut vdd 0 in_p in_n out bias_en 0 vdd vdd 0 0 vdd 0 0 0 singlespike",
         "xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36",
         ".control",
         "set num_threads=1",

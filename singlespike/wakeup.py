@@ -130,7 +130,7 @@ def decks(header, netlist, template, folder, root):
     """The operating-point deck in recording mode and the transient deck, alike device for device.
 
     Both hold the same devices in the same order, so a mismatch sample draws the same
-    values in each. The operating point drives the macro's bias_en and settle from the
+    values in each. The operating point drives the macro's bias_en, settle and record from the
     bench and leaves the sequencer's outputs on spare nodes.
     """
     template = Path(template)
@@ -143,12 +143,12 @@ def decks(header, netlist, template, folder, root):
     head = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body, timing]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    sequenced = re.compile(r"(?m)^(xseq .*) bias_en_pin settle_pin (\S+ sequencer_cosim)$")
+    sequenced = re.compile(r"(?m)^(xseq .*) bias_en_pin settle_pin ready (sequencer_cosim)$")
     if not sequenced.search(body):
-        raise WakeupError(f"{template}: no sequencer line that drives bias_en_pin and settle_pin")
-    idle = sequenced.sub(r"\1 bias_en_idle settle_idle \2", body)
+        raise WakeupError(f"{template}: no sequencer line that drives bias_en_pin, settle_pin and ready")
+    idle = sequenced.sub(r"\1 bias_en_idle settle_idle ready_idle \2", body)
     operating = ["* recording operating point", *head[:2], idle, timing,
-                 "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0",
+                 "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0", "vready ready 0 {vdd}",
                  ".control", *control, "op", "let out_dc_v = v(out)", "print out_dc_v", ".endc", ".end", ""]
     transient = ["* sequenced wake-up", *head,
                  ".control", *control, "save out ready", f"tran 5u {T_STOP:g}", "wrdata wakeup.txt v(out) v(ready)", ".endc", ".end", ""]

@@ -74,9 +74,9 @@ def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
     template = project(tmp_path)
     template.write_text("* body\n.include sequencer_cosim.spice\nvclk clk 0 pwl(clock_edges)\n"
                         "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n"
-                        "xfix vdd out bias_en_pin settle_pin fixture\n")
+                        "xfix vdd out bias_en_pin settle_pin ready fixture\n")
     operating, transient = decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
-    assert "bias_en_idle settle_idle ready sequencer_cosim" in operating
+    assert "bias_en_idle settle_idle ready_idle sequencer_cosim" in operating
     assert "bias_en_pin settle_pin ready sequencer_cosim" in transient
     devices = lambda text: [line.split()[0] for line in text.splitlines() if line[:1] and line[0] in "xXmM"]
     assert devices(operating) == devices(transient)
