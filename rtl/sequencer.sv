@@ -16,15 +16,18 @@ module sequencer (
 
     localparam logic [7:0] START_CYCLES = 8'd24;
     localparam logic [7:0] SETTLE_MIN = 8'd48;
-    localparam logic [7:0] SETTLE_MAX = 8'd160;
+    localparam logic [7:0] SETTLE_MAX = 8'd80;
+    localparam logic [7:0] RELEASE_CYCLES = 8'd64;
 
-    // The state bits are the outputs themselves, so every output comes
-    // straight from a flip-flop.
-    typedef enum logic [2:0] {
-        OFF       = 3'b000,
-        STARTING  = 3'b100,
-        SETTLING  = 3'b110,
-        RECORDING = 3'b101
+    // The upper three state bits are the outputs themselves, so every output
+    // comes straight from a flip-flop. The last bit tells releasing from
+    // starting.
+    typedef enum logic [3:0] {
+        OFF       = 4'b0000,
+        STARTING  = 4'b1000,
+        SETTLING  = 4'b1100,
+        RELEASING = 4'b1001,
+        RECORDING = 4'b1010
     } state_t;
 
     (* fsm_encoding = "none" *) state_t state;
@@ -36,7 +39,7 @@ module sequencer (
     logic       gated_clk;
     logic       reset_n;
 
-    assign {bias_en, settle, ready} = state;
+    assign {bias_en, settle, ready} = state[3:1];
 
     // Copy the reset
     // d_cosim sets its inputs before any process starts, so a reset held low
@@ -105,6 +108,13 @@ module sequencer (
                         count <= settle_length;
                     end
                 SETTLING:
+                    if (count != 8'd1) begin
+                        count <= count - 8'd1;
+                    end else begin
+                        state <= RELEASING;
+                        count <= RELEASE_CYCLES;
+                    end
+                RELEASING:
                     if (count != 8'd1) begin
                         count <= count - 8'd1;
                     end else begin

@@ -10,6 +10,7 @@ import numpy as np
 
 from singlespike import spice
 from singlespike.measure import MeasurementError, read_wrdata
+from singlespike.trim import signoff_conditions
 
 TEMPLATE = Path("benches/wakeup.sp")
 VVP = Path("build/rtl/sequencer.vvp")
@@ -74,14 +75,61 @@ def first_rise(t, v, threshold, t_from, t_to):
     raise MeasurementError(f"no rise through {threshold:g} V between {t_from:g} and {t_to:g} s")
 
 
-def wake_time(t, out, ready, out_dc, vdd, t_wake, t_end):
+def last_fall(t, v, threshold, t_from, t_to):
+    """Time of the last falling crossing of threshold between t_from and t_to."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    window = np.nonzero((t >= t_from) & (t <= t_to))[0]
+    for index in window[:0:-1]:
+        if v[index - 1] > threshold >= v[index]:
+            fraction = (v[index - 1] - threshold) / (v[index - 1] - v[index])
+            return t[index - 1] + fraction * (t[index] - t[index - 1])
+    raise MeasurementError(f"no fall through {threshold:g} V between {t_from:g} and {t_to:g} s")
+
+
+def wake_time(t, out, ready, settle, out_dc, vdd, t_wake, t_end):
     """From the wake edge until the output is within the band with the switches open.
 
-    The switches open when ready rises, so the figure is never shorter than that.
+    The switches are fully open once the releasing state ends, when ready rises, so the
+    figure is never shorter than that. Settle must have risen and fallen before ready
+    rises, or the record is not a sequenced wake-up.
     """
+    threshold = vdd / 2
+    ready_rise = first_rise(t, ready, threshold, t_wake, t_end)
+    settle_rise = first_rise(t, settle, threshold, t_wake, ready_rise)
+    last_fall(t, settle, threshold, settle_rise, ready_rise)
     entry = settling_time(t, out, out_dc, TOLERANCE_V, t_wake, t_end)
-    release = first_rise(t, ready, vdd / 2, t_wake, t_end) - t_wake
+    release = ready_rise - t_wake
     return max(entry, release), entry, release
+
+
+def worse_start(starts):
+    """The name and figures of the start with the longest wake-up."""
+    if not starts:
+        raise MeasurementError("no wake-up to compare")
+    name = max(starts, key=lambda key: starts[key][0])
+    return name, starts[name]
+
+
+def read_record(path, vdd):
+    """Time, output, ready and settle of a transient record, checked against the corner's supply."""
+    sweep = read_wrdata(path)
+    supply = np.real(sweep.vector("v(vdd)"))
+    worst = float(np.max(np.abs(supply - vdd)))
+    if worst > 1e-6 * vdd:
+        raise WakeupError(f"{path} ran at a supply {worst:.4g} V away from the corner's {vdd:g} V")
+    return (sweep.scale, np.real(sweep.vector("v(out)")), np.real(sweep.vector("v(ready)")),
+            np.real(sweep.vector("v(settle_pin)")))
+
+
+def check_temperature(log, temp, name):
+    """Every analysis in an ngspice log ran at temp."""
+    seen = [float(match) for match in re.findall(r"(?m)^Doing analysis at TEMP = (\S+)", log)]
+    if not seen:
+        raise WakeupError(f"{name} ran no analysis")
+    wrong = [value for value in seen if abs(value - temp) > 1e-6]
+    if wrong:
+        raise WakeupError(f"{name} ran at {wrong[0]:g} C, not at the corner's {temp:g} C")
 
 
 def clock_edges(runs=CLOCK_RUNS, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
@@ -149,9 +197,11 @@ def decks(header, netlist, template, folder, root):
     idle = sequenced.sub(r"\1 bias_en_idle settle_idle ready_idle \2", body)
     operating = ["* recording operating point", *head[:2], idle, timing,
                  "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0", "vready ready 0 {vdd}",
-                 ".control", *control, "op", "let out_dc_v = v(out)", "print out_dc_v", ".endc", ".end", ""]
+                 ".control", *control, "op", "let out_dc_v = v(out)", "let supply_v = v(vdd)", "print out_dc_v supply_v",
+                 ".endc", ".end", ""]
     transient = ["* sequenced wake-up", *head,
-                 ".control", *control, "save out ready", f"tran 5u {T_STOP:g}", "wrdata wakeup.txt v(out) v(ready)", ".endc", ".end", ""]
+                 ".control", *control, "save out ready settle_pin vdd", f"tran 5u {T_STOP:g}",
+                 "wrdata wakeup.txt v(out) v(ready) v(settle_pin) v(vdd)", ".endc", ".end", ""]
     return "\n".join(operating), "\n".join(transient)
 
 
@@ -163,27 +213,29 @@ def _run(folder, name, text):
     return log
 
 
-def measure(header, netlist, template, folder, root="."):
+def measure(header, netlist, template, folder, vdd, temp, root="."):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     operating, transient = decks(header, netlist, template, folder, root)
 
     # Take the recording DC point
     log = _run(folder, "operating", operating)
+    check_temperature(log, temp, "operating.sp")
     found = re.findall(r"(?m)^out_dc_v\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise WakeupError("the operating point printed no out_dc_v")
+    supply = re.findall(r"(?m)^supply_v\s*=\s*(\S+)", log)
+    if len(found) != 1 or len(supply) != 1:
+        raise WakeupError("the operating point printed no out_dc_v or supply_v")
+    if abs(float(supply[0]) - vdd) > 1e-6 * vdd:
+        raise WakeupError(f"operating.sp ran at {float(supply[0]):.4g} V, not at the corner's {vdd:g} V")
     out_dc = float(found[0])
 
     # Settle after both wake edges
-    _run(folder, "transient", transient)
-    sweep = read_wrdata(folder / "wakeup.txt")
-    out = np.real(sweep.vector("v(out)"))
-    ready = np.real(sweep.vector("v(ready)"))
-    vdd = float(np.max(ready))
-    relaxed = wake_time(sweep.scale, out, ready, out_dc, vdd, T_WAKE_RELAXED, T_SLEEP)
-    resumed = wake_time(sweep.scale, out, ready, out_dc, vdd, T_WAKE_RESUME, T_STOP)
-    return out_dc, relaxed, resumed
+    log = _run(folder, "transient", transient)
+    check_temperature(log, temp, "transient.sp")
+    t, out, ready, settle = read_record(folder / "wakeup.txt", vdd)
+    starts = {"relaxed": wake_time(t, out, ready, settle, out_dc, vdd, T_WAKE_RELAXED, T_SLEEP),
+              "resumed": wake_time(t, out, ready, settle, out_dc, vdd, T_WAKE_RESUME, T_STOP)}
+    return out_dc, starts
 
 
 def main(argv=None):
@@ -191,21 +243,21 @@ def main(argv=None):
     parser.add_argument("--template", default=str(TEMPLATE))
     options = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise WakeupError(f"{', '.join(missing)} not set; this runs as the sign-off command bench")
-        out_dc, relaxed, resumed = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                           options.template, os.environ["SIGNOFF_DIR"])
+        vdd, temp = signoff_conditions(WakeupError)
+        print(f"wake-up at {os.environ.get('SIGNOFF_CORNER', '?')}: {vdd:g} V, {temp:g} C", flush=True)
+        out_dc, starts = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                 options.template, os.environ["SIGNOFF_DIR"], vdd, temp)
+        worst, (total, _, _) = worse_start(starts)
     except (WakeupError, MeasurementError) as error:
         print(f"wakeup: error: {error}", file=sys.stderr)
         return 1
     print(f"out_dc_v = {out_dc:.6f}")
-    for name, (total, entry, release) in (("relaxed", relaxed), ("resumed", resumed)):
+    for name, (start_total, entry, release) in starts.items():
         print(f"t_settle_{name}_us = {entry * 1e6:.3f}")
         print(f"t_release_{name}_us = {release * 1e6:.3f}")
-        print(f"t_wake_{name}_us = {total * 1e6:.3f}")
-    print(f"t_wake_us = {max(relaxed[0], resumed[0]) * 1e6:.3f}")
+        print(f"t_wake_{name}_us = {start_total * 1e6:.3f}")
+    print(f"worse start: {worst}")
+    print(f"t_wake_us = {total * 1e6:.3f}")
     return 0
 
 

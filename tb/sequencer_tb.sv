@@ -7,6 +7,9 @@ module sequencer_tb;
     localparam realtime PERIOD = 1000.0;
     localparam int START_CYCLES = 24;
     localparam int ABORT_SETTLE = 72;
+    localparam int RELEASE_CYCLES = 64;
+    localparam int SETTLE_MIN = 48;
+    localparam int SETTLE_MAX = 80;
     localparam int RANDOM_WAKES = 300;
     localparam realtime WATCHDOG = 100.0e6;
 
@@ -50,7 +53,7 @@ module sequencer_tb;
     always @(posedge clk) cycle <= cycle + 1;
 
     // Reference model
-    typedef enum {MODEL_OFF, MODEL_STARTING, MODEL_SETTLING, MODEL_RECORDING} mode_t;
+    typedef enum {MODEL_OFF, MODEL_STARTING, MODEL_SETTLING, MODEL_RELEASING, MODEL_RECORDING} mode_t;
 
     mode_t mode = MODEL_OFF;
     int    mode_cycles = 0;
@@ -59,10 +62,10 @@ module sequencer_tb;
     logic  wake_seen = 1'b0;
 
     function automatic int clamped(input int requested);
-        if (requested < 48)
-            return 48;
-        if (requested > 160)
-            return 160;
+        if (requested < SETTLE_MIN)
+            return SETTLE_MIN;
+        if (requested > SETTLE_MAX)
+            return SETTLE_MAX;
         return requested;
     endfunction
 
@@ -70,6 +73,7 @@ module sequencer_tb;
         case (m)
             MODEL_STARTING:  return 3'b100;
             MODEL_SETTLING:  return 3'b110;
+            MODEL_RELEASING: return 3'b100;
             MODEL_RECORDING: return 3'b101;
             default:         return 3'b000;
         endcase
@@ -102,6 +106,11 @@ module sequencer_tb;
                         end
                     MODEL_SETTLING:
                         if (mode_cycles == mode_length) begin
+                            mode <= MODEL_RELEASING;
+                            mode_cycles <= 1;
+                        end
+                    MODEL_RELEASING:
+                        if (mode_cycles == RELEASE_CYCLES) begin
                             mode <= MODEL_RECORDING;
                             mode_cycles <= 1;
                         end
@@ -231,10 +240,11 @@ module sequencer_tb;
         int  edges_after;
         int  most_edges;
         int  high_cycles;
-        static int requested[7] = '{0, 47, 48, 72, 160, 161, 255};
-        static int reset_waits[5] = '{0, 1, 3 + 10, 3 + START_CYCLES + 30,
-                                3 + START_CYCLES + ABORT_SETTLE + 10};
-        static string state_names[5] = '{"off", "synchronizer", "starting", "settling", "recording"};
+        static int requested[9] = '{0, 47, 48, 72, 79, 80, 81, 160, 255};
+        static int reset_waits[6] = '{0, 1, 3 + 10, 3 + START_CYCLES + 30,
+                                3 + START_CYCLES + ABORT_SETTLE + 30,
+                                3 + START_CYCLES + ABORT_SETTLE + RELEASE_CYCLES + 10};
+        static string state_names[6] = '{"off", "synchronizer", "starting", "settling", "releasing", "recording"};
 
         $display("sequencer testbench: 1 MHz clock, seed %0d", seed);
 
@@ -264,32 +274,34 @@ module sequencer_tb;
             #(random_offset());
             wake_cycle = cycle;
             wake = 1'b1;
-            cycles(3 + START_CYCLES + 160 + 8);
+            cycles(3 + START_CYCLES + SETTLE_MAX + RELEASE_CYCLES + 8);
             if (bias_rise - wake_cycle != 3 ||
                 settle_rise - bias_rise != START_CYCLES ||
                 settle_fall - settle_rise != clamped(requested[i]) ||
-                ready_rise != settle_fall || ready !== 1'b1) begin
+                ready_rise - settle_fall != RELEASE_CYCLES || ready !== 1'b1) begin
                 clamp_failures++;
                 $display("  settle_cycles %0d failed", requested[i]);
             end
-            $display("clamp: settle_cycles %0d gives bias_en after %0d cycles, starting %0d, settling %0d (expected %0d), ready %0d cycles after settle falls",
+            $display("clamp: settle_cycles %0d gives bias_en after %0d cycles, starting %0d, settling %0d (expected %0d), releasing %0d",
                      requested[i], bias_rise - wake_cycle, settle_rise - bias_rise,
                      settle_fall - settle_rise, clamped(requested[i]), ready_rise - settle_fall);
             abort_wake(3'b101, edges_after);
         end
 
-        // Abort in every cycle of starting and settling
+        // Abort in every cycle of starting, settling and releasing
         settle_cycles = ABORT_SETTLE;
         most_edges = 0;
-        for (int n = 0; n < START_CYCLES + ABORT_SETTLE; n++) begin
+        for (int n = 0; n < START_CYCLES + ABORT_SETTLE + RELEASE_CYCLES; n++) begin
             drive_wake(1'b1);
             cycles(3 + n);
-            abort_wake(n < START_CYCLES ? 3'b100 : 3'b110, edges_after);
+            abort_wake(n >= START_CYCLES && n < START_CYCLES + ABORT_SETTLE ? 3'b110 : 3'b100, edges_after);
             if (edges_after > most_edges) most_edges = edges_after;
             if (n == START_CYCLES - 1)
                 $display("abort: every cycle of starting done, failures so far %0d", abort_failures);
+            if (n == START_CYCLES + ABORT_SETTLE - 1)
+                $display("abort: every cycle of settling done, failures so far %0d", abort_failures);
         end
-        $display("abort: every cycle of settling done, failures so far %0d, at most %0d gated clock edges after wake fell",
+        $display("abort: every cycle of releasing done, failures so far %0d, at most %0d gated clock edges after wake fell",
                  abort_failures, most_edges);
 
         // Abort from the synchronizer and from recording
@@ -299,12 +311,12 @@ module sequencer_tb;
             abort_wake(3'b000, edges_after);
         end
         drive_wake(1'b1);
-        cycles(3 + START_CYCLES + ABORT_SETTLE + 20);
+        cycles(3 + START_CYCLES + ABORT_SETTLE + RELEASE_CYCLES + 20);
         abort_wake(3'b101, edges_after);
         $display("abort: synchronizer and recording done, failures so far %0d", abort_failures);
 
         // Assert rst_n in each state
-        for (int s = 0; s < 5; s++) begin
+        for (int s = 0; s < 6; s++) begin
             if (s > 0) begin
                 drive_wake(1'b1);
                 cycles(reset_waits[s]);
@@ -320,14 +332,14 @@ module sequencer_tb;
             end
             cycles(3);
             drive_reset(1'b1);
-            cycles(3 + START_CYCLES + ABORT_SETTLE + 5);
+            cycles(3 + START_CYCLES + ABORT_SETTLE + RELEASE_CYCLES + 5);
             abort_wake(s > 0 ? 3'b101 : 3'b000, edges_after);
             $display("reset: asserted in %s, failures so far %0d", state_names[s], reset_failures);
         end
 
         // Drive random asynchronous wake edges
         for (int n = 0; n < RANDOM_WAKES; n++) begin
-            high_cycles = random_below(4) == 0 ? random_below(4) : random_below(260);
+            high_cycles = random_below(4) == 0 ? random_below(4) : random_below(300);
             drive_wake(1'b1);
             if (random_below(8) == 0) begin
                 cycles(random_below(high_cycles + 1));

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from singlespike.measure import MeasurementError
-from singlespike.wakeup import WakeupError, clock_edges, decks, settling_time, wake_time
+from singlespike.wakeup import (WakeupError, check_temperature, clock_edges, decks, read_record, settling_time,
+                                wake_time, worse_start)
 
 
 def exponential(start, tau, t_from=10e-6, stop=400e-6):
@@ -83,11 +84,17 @@ def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
     assert 'sim_args=["./sequencer.vvp"]' in (tmp_path / "sequencer_cosim.spice").read_text()
 
 
+def sequenced(t, settle_on=20e-6, settle_off=100e-6, ready_on=120e-6, high=1.8):
+    settle = np.where((t > settle_on) & (t < settle_off), high, 0.0)
+    ready = np.where(t > ready_on, high, 0.0)
+    return settle, ready
+
+
 def test_wake_time_waits_for_the_release():
     t = np.linspace(0, 300e-6, 3001)
     out = 0.9 + np.where(t < 50e-6, 0.1 * (1 - t / 50e-6), 0.0)
-    ready = np.where(t > 120e-6, 1.8, 0.0)
-    total, entry, release = wake_time(t, out, ready, 0.9, 1.8, 10e-6, 300e-6)
+    settle, ready = sequenced(t)
+    total, entry, release = wake_time(t, out, ready, settle, 0.9, 1.8, 10e-6, 300e-6)
     assert entry == pytest.approx(50e-6 * (1 - 5e-3 / 0.1) - 10e-6, rel=1e-3)
     assert release == pytest.approx(110e-6, abs=0.2e-6)
     assert total == release
@@ -96,16 +103,101 @@ def test_wake_time_waits_for_the_release():
 def test_wake_time_after_a_release_step():
     t = np.linspace(0, 300e-6, 3001)
     out = 0.9 + np.where(t < 120e-6, 0.0, 0.02 * np.exp(-(t - 120e-6) / 20e-6))
-    ready = np.where(t > 120e-6, 1.8, 0.0)
-    total, entry, release = wake_time(t, out, ready, 0.9, 1.8, 10e-6, 300e-6)
+    settle, ready = sequenced(t)
+    total, entry, release = wake_time(t, out, ready, settle, 0.9, 1.8, 10e-6, 300e-6)
     assert total == entry
     assert entry == pytest.approx(110e-6 + 20e-6 * np.log(4), rel=2e-3)
 
 
 def test_no_release_fails():
     t = np.linspace(0, 300e-6, 3001)
+    settle, _ = sequenced(t)
     with pytest.raises(MeasurementError):
-        wake_time(t, np.full_like(t, 0.9), np.zeros_like(t), 0.9, 1.8, 10e-6, 300e-6)
+        wake_time(t, np.full_like(t, 0.9), np.zeros_like(t), settle, 0.9, 1.8, 10e-6, 300e-6)
+
+
+def test_settle_still_high_at_ready_fails():
+    t = np.linspace(0, 300e-6, 3001)
+    settle, ready = sequenced(t, settle_off=200e-6)
+    with pytest.raises(MeasurementError):
+        wake_time(t, np.full_like(t, 0.9), ready, settle, 0.9, 1.8, 10e-6, 300e-6)
+
+
+def test_settle_never_high_fails():
+    t = np.linspace(0, 300e-6, 3001)
+    _, ready = sequenced(t)
+    with pytest.raises(MeasurementError):
+        wake_time(t, np.full_like(t, 0.9), ready, np.zeros_like(t), 0.9, 1.8, 10e-6, 300e-6)
+
+
+def test_threshold_follows_the_corner_supply():
+    # A ready that swings to 0.8 V never crosses half of a 1.8 V supply.
+    t = np.linspace(0, 300e-6, 3001)
+    settle, ready = sequenced(t)
+    with pytest.raises(MeasurementError):
+        wake_time(t, np.full_like(t, 0.9), ready * 0.8 / 1.8, settle, 0.9, 1.8, 10e-6, 300e-6)
+    total, _, _ = wake_time(t, np.full_like(t, 0.9), ready * 0.8 / 1.8, settle * 0.8 / 1.8, 0.9, 0.8, 10e-6, 300e-6)
+    assert total == pytest.approx(110e-6, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("order", [("relaxed", "resumed"), ("resumed", "relaxed")])
+def test_worse_start_in_both_orders(order):
+    figures = {"relaxed": (160e-6, 40e-6, 160e-6), "resumed": (175e-6, 175e-6, 160e-6)}
+    name, picked = worse_start({key: figures[key] for key in order})
+    assert name == "resumed"
+    assert picked[0] == 175e-6
+
+
+def test_worse_start_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        worse_start({})
+
+
+def write_record(path, supply):
+    rows = ["time v(out) v(ready) v(settle_pin) v(vdd)"]
+    rows += [f"{time:.6e} 0.9 0 0 {supply:.6f}" for time in (0.0, 1e-6, 2e-6)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_record_at_the_corner_supply_reads(tmp_path):
+    write_record(tmp_path / "wakeup.txt", 1.62)
+    t, out, ready, settle = read_record(tmp_path / "wakeup.txt", 1.62)
+    assert list(t) == [0.0, 1e-6, 2e-6]
+    assert out[0] == 0.9
+
+
+def test_record_at_another_supply_fails(tmp_path):
+    write_record(tmp_path / "wakeup.txt", 1.8)
+    with pytest.raises(WakeupError):
+        read_record(tmp_path / "wakeup.txt", 1.62)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_record(tmp_path / "wakeup.txt", 1.8)
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "wakeup.txt").write_text("time v(out) v(ready) v(settle_pin) v(vdd)\n0 0.9 0 x 1.8\n")
+    with pytest.raises(MeasurementError):
+        read_record(tmp_path / "wakeup.txt", 1.8)
+
+
+def test_record_without_the_supply_fails(tmp_path):
+    (tmp_path / "wakeup.txt").write_text("time v(out) v(ready) v(settle_pin)\n0 0.9 0 0\n1e-6 0.9 0 0\n")
+    with pytest.raises(MeasurementError):
+        read_record(tmp_path / "wakeup.txt", 1.8)
+
+
+def test_temperature_of_every_analysis():
+    log = "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n"
+    check_temperature(log, 70.0, "run")
+    with pytest.raises(WakeupError):
+        check_temperature(log, 0.0, "run")
+    with pytest.raises(WakeupError):
+        check_temperature(log + log.replace("70.0", "27.0"), 70.0, "run")
+    with pytest.raises(WakeupError):
+        check_temperature("no analysis here\n", 70.0, "run")
 
 
 def test_clock_runs_only_in_its_windows():
