@@ -8,7 +8,7 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells sequencer-check sim corners mc trim model flow test check clean
+.PHONY: all tables size rtl cells sequencer-check sim corners mc trim wake-cases model flow test check clean
 
 all: rtl cells
 
@@ -60,6 +60,13 @@ mc: rtl
 
 trim:
 	$(PYTHON) -m singlespike.trim --corner $(CORNER)
+
+# wake-ups at both settle clamps, and after wakes aborted in settling and in releasing
+wake-cases: rtl
+	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --settle-cycles 48 --out build/wakeup/$(CORNER)_settle48
+	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --settle-cycles 80 --out build/wakeup/$(CORNER)_settle80
+	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --abort-cycle 60 --out build/wakeup/$(CORNER)_abort_settling
+	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --abort-cycle 130 --out build/wakeup/$(CORNER)_abort_releasing
 
 model:
 	$(PYTHON) -m singlespike.model --corner $(CORNER)

@@ -9,22 +9,20 @@
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock, its edges written by the runner, and reset with 5 ns edges
+* clock and wake, their edges written by the runner, and reset with 5 ns edges
 vclk clk 0 pwl(clock_edges)
+vwake wake 0 pwl(wake_edges)
 vrst rst_n 0 pwl(0 0 2u 0 2.005u {vdd})
 
-* wake from the relaxed power-down point, power down after recording, wake again
-vwake wake 0 pwl(0 0 {t_wake1} 0 {t_wake1+5n} {vdd} {t_sleep} {vdd} {t_sleep+5n} 0 {t_wake2} 0 {t_wake2+5n} {vdd})
-
-* settle_cycles = 72
-vs7 s7 0 0
-vs6 s6 0 {vdd}
-vs5 s5 0 0
-vs4 s4 0 0
-vs3 s3 0 {vdd}
-vs2 s2 0 0
-vs1 s1 0 0
-vs0 s0 0 0
+* settle_cycles from the runner
+vs7 s7 0 {settle_b7*vdd}
+vs6 s6 0 {settle_b6*vdd}
+vs5 s5 0 {settle_b5*vdd}
+vs4 s4 0 {settle_b4*vdd}
+vs3 s3 0 {settle_b3*vdd}
+vs2 s2 0 {settle_b2*vdd}
+vs1 s1 0 {settle_b1*vdd}
+vs0 s0 0 {settle_b0*vdd}
 
 * quiet tissue, static trim pins
 vi2 i2 0 {vdd}

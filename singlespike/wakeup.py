@@ -4,32 +4,64 @@ import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from singlespike import spice
 from singlespike.measure import MeasurementError, read_wrdata
-from singlespike.trim import signoff_conditions
+from singlespike.trim import TrimError, build_header, cells_netlist, resolve_corner, signoff_conditions
 
 TEMPLATE = Path("benches/wakeup.sp")
 VVP = Path("build/rtl/sequencer.vvp")
 TOLERANCE_V = 5e-3
 RUN_TIMEOUT_S = 3600
 
-# Wake from the relaxed power-down point and record for five R C2 at the specification's
-# lowest low corner (50 Hz), so a slow electrode error shows at the output. Then power
-# down for 100 us and wake again.
-T_WAKE_RELAXED = 5.2e-6
-T_SLEEP = 16.0002e-3
-T_WAKE_RESUME = 16.1002e-3
-T_STOP = 17.0e-3
 CLOCK_PERIOD = 1e-6
 CLOCK_EDGE = 5e-9
+SETTLE_CYCLES = 72
 
-# The clock runs while the sequencer changes state and stops once it records. No analog
-# node sees it, and a running clock would cost every 0.5 us a time step.
-CLOCK_RUNS = ((0.0, 200e-6), (15.9e-3, 16.4e-3))
+
+@dataclass
+class Timeline:
+    """Wake from the relaxed power-down point and record for five R C2 at the specification's
+    lowest low corner (50 Hz), so a slow electrode error shows at the output. Then power
+    down for 100 us and wake again. With abort_cycle set, a first wake falls that many
+    cycles after the synchronizer, and the relaxed start follows it.
+    """
+    settle_cycles: int = SETTLE_CYCLES
+    abort_cycle: int | None = None
+
+    def __post_init__(self):
+        if not 0 <= self.settle_cycles <= 255:
+            raise WakeupError(f"settle_cycles {self.settle_cycles} does not fit 8 bits")
+        if self.abort_cycle is not None and not 0 <= self.abort_cycle <= 250:
+            raise WakeupError(f"abort cycle {self.abort_cycle} lies outside 0 to 250")
+        self.t_abort = 5.2e-6
+        delay = 0 if self.abort_cycle is None else (3 + self.abort_cycle + 30) * CLOCK_PERIOD
+        self.t_wake1 = 5.2e-6 + delay
+        self.t_sleep = self.t_wake1 + 15.995e-3
+        self.t_wake2 = self.t_sleep + 100e-6
+        self.t_stop = self.t_wake2 + 0.8998e-3
+
+    def clock_runs(self):
+        # The clock runs while the sequencer changes state and stops once it records. No
+        # analog node sees it, and a running clock would cost every 0.5 us a time step.
+        return ((0.0, self.t_wake1 + 200e-6), (self.t_sleep - 100e-6, self.t_wake2 + 300e-6))
+
+    def wake_edges(self):
+        points = [(0.0, "0")]
+        if self.abort_cycle is not None:
+            fall = self.t_abort + (3 + self.abort_cycle) * CLOCK_PERIOD
+            points += [(self.t_abort, "0"), (self.t_abort + CLOCK_EDGE, "{vdd}"), (fall, "{vdd}"), (fall + CLOCK_EDGE, "0")]
+        points += [(self.t_wake1, "0"), (self.t_wake1 + CLOCK_EDGE, "{vdd}"), (self.t_sleep, "{vdd}"),
+                   (self.t_sleep + CLOCK_EDGE, "0"), (self.t_wake2, "0"), (self.t_wake2 + CLOCK_EDGE, "{vdd}")]
+        return " ".join(f"{time:.9g} {level}" for time, level in points)
+
+    def parameters(self):
+        bits = " ".join(f"settle_b{bit}={(self.settle_cycles >> bit) & 1}" for bit in range(7, -1, -1))
+        return f".param {bits}"
 
 
 class WakeupError(RuntimeError):
@@ -132,7 +164,7 @@ def check_temperature(log, temp, name):
         raise WakeupError(f"{name} ran at {wrong[0]:g} C, not at the corner's {temp:g} C")
 
 
-def clock_edges(runs=CLOCK_RUNS, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
+def clock_edges(runs, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
     """PWL points of a clock that runs in the given windows and rests low between them."""
     points = [(0.0, "0")]
     for start, stop in runs:
@@ -174,7 +206,7 @@ def _cosim_copy(folder, root):
     return copy
 
 
-def decks(header, netlist, template, folder, root):
+def decks(header, netlist, template, folder, root, timeline=None):
     """The operating-point deck in recording mode and the transient deck, alike device for device.
 
     Both hold the same devices in the same order, so a mismatch sample draws the same
@@ -184,10 +216,13 @@ def decks(header, netlist, template, folder, root):
     template = Path(template)
     body = _absolute_includes(template.read_text(), template.parent.resolve(),
                               {"sequencer_cosim.spice": _cosim_copy(folder, root)})
-    if "pwl(clock_edges)" not in body:
-        raise WakeupError(f"{template}: no clock source written as pwl(clock_edges)")
-    body = body.replace("pwl(clock_edges)", f"pwl({clock_edges()})")
-    timing = f".param t_wake1={T_WAKE_RELAXED:g} t_sleep={T_SLEEP:g} t_wake2={T_WAKE_RESUME:g}"
+    timeline = timeline or Timeline()
+    for marker in ("pwl(clock_edges)", "pwl(wake_edges)"):
+        if marker not in body:
+            raise WakeupError(f"{template}: no source written as {marker}")
+    body = body.replace("pwl(clock_edges)", f"pwl({clock_edges(timeline.clock_runs())})")
+    body = body.replace("pwl(wake_edges)", f"pwl({timeline.wake_edges()})")
+    timing = timeline.parameters()
     head = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body, timing]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
@@ -200,7 +235,7 @@ def decks(header, netlist, template, folder, root):
                  ".control", *control, "op", "let out_dc_v = v(out)", "let supply_v = v(vdd)", "print out_dc_v supply_v",
                  ".endc", ".end", ""]
     transient = ["* sequenced wake-up", *head,
-                 ".control", *control, "save out ready settle_pin vdd", f"tran 5u {T_STOP:g}",
+                 ".control", *control, "save out ready settle_pin vdd", f"tran 5u {timeline.t_stop:g}",
                  "wrdata wakeup.txt v(out) v(ready) v(settle_pin) v(vdd)", ".endc", ".end", ""]
     return "\n".join(operating), "\n".join(transient)
 
@@ -213,10 +248,11 @@ def _run(folder, name, text):
     return log
 
 
-def measure(header, netlist, template, folder, vdd, temp, root="."):
+def measure(header, netlist, template, folder, vdd, temp, root=".", timeline=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    operating, transient = decks(header, netlist, template, folder, root)
+    timeline = timeline or Timeline()
+    operating, transient = decks(header, netlist, template, folder, root, timeline)
 
     # Take the recording DC point
     log = _run(folder, "operating", operating)
@@ -233,22 +269,45 @@ def measure(header, netlist, template, folder, vdd, temp, root="."):
     log = _run(folder, "transient", transient)
     check_temperature(log, temp, "transient.sp")
     t, out, ready, settle = read_record(folder / "wakeup.txt", vdd)
-    starts = {"relaxed": wake_time(t, out, ready, settle, out_dc, vdd, T_WAKE_RELAXED, T_SLEEP),
-              "resumed": wake_time(t, out, ready, settle, out_dc, vdd, T_WAKE_RESUME, T_STOP)}
+    first = "relaxed" if timeline.abort_cycle is None else "after_abort"
+    starts = {first: wake_time(t, out, ready, settle, out_dc, vdd, timeline.t_wake1, timeline.t_sleep),
+              "resumed": wake_time(t, out, ready, settle, out_dc, vdd, timeline.t_wake2, timeline.t_stop)}
     return out_dc, starts
 
 
+def _corner_mode(options, timeline):
+    corner = resolve_corner(options.corner, ".", seed=options.seed)
+    folder = Path(options.out or f"build/wakeup/{corner.name}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(build_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells_netlist("."))
+    print(f"wake-up at {corner.name} from the schematics: {corner.vdd:g} V, {corner.temp:g} C", flush=True)
+    return measure(header, netlist, options.template, folder, corner.vdd, corner.temp, ".", timeline)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m singlespike.wakeup", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m singlespike.wakeup", description=__doc__,
+                                     epilog="With no --corner the corner comes from signoff's SIGNOFF_* variables.")
     parser.add_argument("--template", default=str(TEMPLATE))
+    parser.add_argument("--corner", help="corner of the limits file, for a run outside sign-off")
+    parser.add_argument("--seed", type=int, help="mismatch seed with --corner (default: no mismatch)")
+    parser.add_argument("--out", help="run folder with --corner (default build/wakeup/CORNER)")
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES, help="settle_cycles pins")
+    parser.add_argument("--abort-cycle", type=int, help="abort a first wake this many cycles after the synchronizer")
     options = parser.parse_args(argv)
     try:
-        vdd, temp = signoff_conditions(WakeupError)
-        print(f"wake-up at {os.environ.get('SIGNOFF_CORNER', '?')}: {vdd:g} V, {temp:g} C", flush=True)
-        out_dc, starts = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                 options.template, os.environ["SIGNOFF_DIR"], vdd, temp)
+        timeline = Timeline(options.settle_cycles, options.abort_cycle)
+        if options.corner:
+            out_dc, starts = _corner_mode(options, timeline)
+        else:
+            vdd, temp = signoff_conditions(WakeupError)
+            print(f"wake-up at {os.environ.get('SIGNOFF_CORNER', '?')}: {vdd:g} V, {temp:g} C", flush=True)
+            out_dc, starts = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     options.template, os.environ["SIGNOFF_DIR"], vdd, temp, ".", timeline)
         worst, (total, _, _) = worse_start(starts)
-    except (WakeupError, MeasurementError) as error:
+    except (WakeupError, MeasurementError, TrimError, OSError) as error:
         print(f"wakeup: error: {error}", file=sys.stderr)
         return 1
     print(f"out_dc_v = {out_dc:.6f}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from singlespike.measure import MeasurementError
-from singlespike.wakeup import (WakeupError, check_temperature, clock_edges, decks, read_record, settling_time,
+from singlespike.wakeup import (Timeline, WakeupError, check_temperature, clock_edges, decks, read_record, settling_time,
                                 wake_time, worse_start)
 
 
@@ -73,7 +73,7 @@ def project(root):
 
 def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
     template = project(tmp_path)
-    template.write_text("* body\n.include sequencer_cosim.spice\nvclk clk 0 pwl(clock_edges)\n"
+    template.write_text("* body\n.include sequencer_cosim.spice\nvclk clk 0 pwl(clock_edges)\nvwake wake 0 pwl(wake_edges)\n"
                         "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n"
                         "xfix vdd out bias_en_pin settle_pin ready fixture\n")
     operating, transient = decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
@@ -201,7 +201,7 @@ def test_temperature_of_every_analysis():
 
 
 def test_clock_runs_only_in_its_windows():
-    words = clock_edges(runs=((0.0, 3e-6), (10e-6, 12e-6)), period=1e-6, edge=5e-9).split()
+    words = clock_edges(((0.0, 3e-6), (10e-6, 12e-6)), period=1e-6, edge=5e-9).split()
     times = [float(word) for word in words[0::2]]
     levels = words[1::2]
     assert times == sorted(times)
@@ -217,3 +217,31 @@ def test_template_without_a_clock_fails(tmp_path):
     template.write_text("xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
     with pytest.raises(WakeupError):
         decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
+
+
+def test_template_without_a_wake_source_fails(tmp_path):
+    template = project(tmp_path)
+    template.write_text("vclk clk 0 pwl(clock_edges)\nxseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
+    with pytest.raises(WakeupError):
+        decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
+
+
+def test_settle_cycles_reach_the_pins():
+    assert Timeline(72).parameters().split()[1:] == [
+        "settle_b7=0", "settle_b6=1", "settle_b5=0", "settle_b4=0", "settle_b3=1", "settle_b2=0", "settle_b1=0", "settle_b0=0"]
+    assert "settle_b0=1" in Timeline(81).parameters()
+    with pytest.raises(WakeupError):
+        Timeline(256)
+
+
+def test_aborted_wake_comes_first():
+    plain, aborted = Timeline(), Timeline(abort_cycle=130)
+    assert plain.wake_edges().split()[2:4] == [f"{plain.t_wake1:.9g}", "0"]
+    times = [float(word) for word in aborted.wake_edges().split()[0::2]]
+    levels = aborted.wake_edges().split()[1::2]
+    assert times == sorted(times)
+    fall = times[levels.index("{vdd}") + 1]
+    assert fall == pytest.approx(5.2e-6 + 133e-6)
+    assert aborted.t_wake1 > fall + 20e-6
+    assert aborted.t_sleep - aborted.t_wake1 == pytest.approx(plain.t_sleep - plain.t_wake1)
+    assert aborted.clock_runs()[0][1] > aborted.t_wake1 + 171e-6
