@@ -8,7 +8,7 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells sequencer-check sim corners mc trim wake-cases model flow test check clean
+.PHONY: all tables size rtl cells sequencer-check sim corners mc crossings trim wake-cases model flow test check clean
 
 all: rtl cells
 
@@ -53,6 +53,16 @@ sim: rtl cells
 
 corners: rtl cells
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
+
+# crossings of the supply range against the process corners, and of the passives
+CROSSING_BENCHES := startup ac noise loop cmrr supply function wakeup
+
+crossings: rtl cells
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_1v62
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --out build/crossings/ss_cold_1v98
+	for passives in low high; do for process in ss ff tt; do \
+	    $(PYTHON) -m singlespike.trim --corner $$process --res $$passives --cap $$passives --out build/crossings/trim_$${process}_$$passives || exit 1; \
+	done; done
 
 mc: rtl
 	signoff sim $(CONFIG) cmrr --corner tt --samples 300
