@@ -8,7 +8,7 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells sequencer-check sim corners mc trim model flow test check clean
+.PHONY: all tables size rtl cells layout sequencer-check sim corners mc trim model flow test check clean
 
 all: rtl cells
 
@@ -47,6 +47,10 @@ build/rtl/sequencer_cells.spice: rtl/sequencer.sv flow/config.mk flow/constraint
 	mkdir -p build/rtl
 	$(PYTHON) -m singlespike.cells_netlist
 
+# core drawn from the kit's device generators
+layout:
+	$(PYTHON) layout/core.py
+
 # benches while designing
 sim: rtl cells
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
@@ -68,7 +72,9 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl cells test
+check: rtl cells layout test
+	signoff run signoff/ota.toml
+	signoff run signoff/feedback.toml
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

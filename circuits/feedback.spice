@@ -21,12 +21,4 @@ xrpp3 rp2 vgps vref vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.1
 * load that sets the upper corner
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF puts f_H near 12 kHz with the pair's gm
 
-* estimated bottom-plate and wire loads
-cbpm in_p vss 40f $ C1's metal3 bottom plate, 1050 um2 at about 0.012 fF/um2 plus its edge, rounded up
-cbpp in_n vss 40f $ as cbpm
-cb2m out vss 5f $ C2's bottom plate, 100 um2 and its edge
-cb2p vref vss 5f $ as cb2m
-cwsm sum_m vss 15f $ wiring from the array's top plates to the gate, about 150 um of metal
-cwsp sum_p vss 15f $ as cwsm
-
 .ends feedback

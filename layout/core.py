@@ -1,0 +1,432 @@
+# Core layout: ota and feedback
+
+import pathlib
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+
+METAL1, METAL2, METAL3, METAL4 = 68, 69, 70, 71
+DRAWING, CUT, TEXT = 20, 44, 5
+GRID = 0.005
+TRACK_PITCH = 1.0
+SPINE_PITCH = 1.0
+DEVICE_GAP = 1.5
+
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+SIZES = ["ota_pair_w", "ota_pair_l", "ota_ncas_w", "ota_ncas_l", "ota_load_w", "ota_load_l",
+         "ota_pcas_w", "ota_pcas_l", "ota_tail_fingers", "fb_c1_units"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def read_sizes(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match[1]] = float(match[2])
+    missing = [name for name in SIZES if name not in values]
+    if missing:
+        sys.exit(f"layout: {path} has no .param for {', '.join(missing)}")
+    return values
+
+
+def number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+class Kit:
+    """Device cells from Magic's generators, one GDS each."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.wanted = {}
+        self.cells = {}
+
+    def mos(self, model, width, length, fingers=1):
+        short = {NFET: "n", NFET_LVT: "nlvt", PFET: "p", PFET_LVT: "plvt"}[model]
+        name = f"{short}_w{number(width)}_l{number(length)}" + (f"_nf{fingers}" if fingers > 1 else "")
+        self.wanted[name] = (model, f"w {width:g} l {length:g} nf {fingers} guard 1 viagl 100", width)
+        return name
+
+    def mim(self, width, length):
+        name = f"mim_w{number(width)}_l{number(length)}"
+        self.wanted[name] = (MIM, f"w {width:g} l {length:g}", width)
+        return name
+
+    def build(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        lines = [f"{name} {model} {{{params}}}" for name, (model, params, _) in self.wanted.items()]
+        (self.folder / "devices.txt").write_text("\n".join(lines) + "\n")
+        for old in self.folder.glob("*.gds"):
+            old.unlink()
+        rcfile = pathlib.Path(__import__("os").environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+        print(f"layout: drawing {len(lines)} kit devices with Magic")
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "layout/devices.tcl")],
+                             cwd=self.folder, capture_output=True, text=True)
+        if run.returncode or "rror" in run.stderr:
+            sys.exit(f"layout: Magic failed\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+        for name, (model, _, width) in self.wanted.items():
+            path = self.folder / f"{name}.gds"
+            if not path.exists():
+                sys.exit(f"layout: Magic wrote no {path.name}")
+            cell = gdstk.read_gds(str(path)).top_level()[0]
+            cell.flatten()
+            cell.name = name
+            self.cells[name] = Mos(cell, width) if model != MIM else Plate(cell)
+
+
+class Mos:
+    """A generated transistor and the metal1 strips of its terminals."""
+
+    def __init__(self, cell, width):
+        self.cell = cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        rects = [polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL1, datatype=DRAWING)]
+        guard = min(rects, key=lambda rect: rect[0][0])
+        rest = [rect for rect in rects if rect is not guard]
+        self.guard = (snap((guard[0][0] + guard[1][0]) / 2), snap(guard[1][1] - 0.3))
+        self.gates = sorted((snap((rect[0][0] + rect[1][0]) / 2), snap((rect[0][1] + rect[1][1]) / 2))
+                            for rect in rest if rect[0][1] > width / 2)
+        strips = sorted(rect for rect in rest if abs(rect[0][1] + rect[1][1]) < 1e-6)
+        self.strips = [(snap((rect[0][0] + rect[1][0]) / 2), snap(max(0.0, width / 2 - 0.25))) for rect in strips]
+        if not self.gates or len(self.strips) != len(self.gates) + 1:
+            sys.exit(f"layout: cannot find the terminals of {cell.name}")
+
+
+class Plate:
+    """A generated MIM unit: bottom plate, top plate and the bottom plate's metal4 strip."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        top, strip = sorted((polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL4, datatype=DRAWING)),
+                            key=lambda rect: rect[0][0])
+        self.top = [[snap(value) for value in corner] for corner in top]
+        self.strip = [[snap(value) for value in corner] for corner in strip]
+
+
+class Block:
+    """One top cell: devices in rows, a metal3 channel above each row, metal4 spines on the right."""
+
+    def __init__(self, name, ports, order=None, quiet=()):
+        self.cell = gdstk.Cell(name)
+        self.ports = ports
+        self.order = order or ports
+        self.quiet = set(quiet)
+        self.tracks = []
+        self.right = 0.0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer, datatype=DRAWING))
+        self.right = max(self.right, x0, x1)
+
+    def via(self, lower, x, y, cut):
+        for layer in (lower, lower + 1):
+            self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.cell.add(gdstk.rectangle((snap(x - cut / 2), snap(y - cut / 2)), (snap(x + cut / 2), snap(y + cut / 2)),
+                                      layer=lower, datatype=CUT))
+
+    def place(self, kit, name, x, y, flip=False):
+        self.cell.add(gdstk.Reference(kit.cells[name].cell, (snap(x), snap(y)), x_reflection=flip))
+        self.right = max(self.right, x + kit.cells[name].x1)
+
+    def row(self, kit, items, x, y_top, gap=DEVICE_GAP):
+        """Place (cell, strip nets, gate net, guard net) left to right, tops level, and wire them up."""
+        pins = []
+        for item in items:
+            if isinstance(item, (int, float)):
+                x += item
+                continue
+            name, strip_nets, gate_net, guard_net = item
+            device = kit.cells[name]
+            if len(strip_nets) != len(device.strips):
+                sys.exit(f"layout: {name} has {len(device.strips)} strips, given {len(strip_nets)} nets")
+            origin = (snap(x - device.x0), snap(y_top - device.y1))
+            self.place(kit, name, *origin)
+            for net, (px, py) in zip(strip_nets, device.strips):
+                pins.append((net, origin[0] + px, origin[1] + py))
+            for px, py in device.gates:
+                pins.append((gate_net, origin[0] + px, origin[1] + py))
+            pins.append((guard_net, origin[0] + device.guard[0], origin[1] + device.guard[1]))
+            x = origin[0] + device.x1 + gap
+        return self.channel(pins, y_top)
+
+    def channel(self, pins, y_top):
+        """Drop every pin through via1 onto a metal2 stub that rises to its net's metal3 track."""
+        nets = sorted(dict.fromkeys(net for net, _, _ in pins),
+                      key=lambda net: self.order.index(net) if net in self.order else len(self.order))
+        level, slot = {}, 0
+        for net in nets:
+            slot += 2 * (net in self.quiet)
+            level[net] = snap(y_top + 1.0 + TRACK_PITCH * slot)
+            slot += 1 + 2 * (net in self.quiet)
+        for net, x, y in pins:
+            self.via(METAL1, x, y, 0.15)
+            self.rect(METAL2, x - 0.15, y, x + 0.15, level[net])
+            self.via(METAL2, x, level[net], 0.2)
+        for net in nets:
+            xs = [x for name, x, _ in pins if name == net]
+            self.tracks.append([net, level[net], min(xs) - 0.3, max(xs) + 0.3])
+        return y_top + 1.0 + TRACK_PITCH * slot + 0.5
+
+    def spines(self):
+        """Join each net's tracks with a metal4 spine right of everything, and label the ports."""
+        counts = {}
+        for net, *_ in self.tracks:
+            counts[net] = counts.get(net, 0) + 1
+        nets = [net for net in self.order if net in counts]
+        nets += sorted(net for net in counts if net not in self.order and counts[net] > 1)
+        missing = [net for net in self.ports if net not in counts]
+        if missing:
+            sys.exit(f"layout: {self.cell.name} has no wire for {', '.join(missing)}")
+        x = snap(self.right + 2.0 - SPINE_PITCH)
+        for net in nets:
+            x = snap(x + SPINE_PITCH * (1 + 2 * (net in self.quiet)))
+            ys = [track[1] for track in self.tracks if track[0] == net]
+            for track in self.tracks:
+                if track[0] == net:
+                    track[3] = x + 0.2
+                    self.via(METAL3, x, track[1], 0.2)
+            self.rect(METAL4, x - 0.2, min(ys) - 0.2, x + 0.2, max(max(ys), min(ys) + 1.0) + 0.2)
+            if net in self.ports:
+                self.cell.add(gdstk.Label(net, (x, snap(max(ys))), layer=METAL4, texttype=TEXT))
+            x = snap(x + 2 * SPINE_PITCH * (net in self.quiet))
+        for net, y, x0, x1 in self.tracks:
+            self.rect(METAL3, x0, y - 0.2, x1, y + 0.2)
+
+    def capacitors(self, kit, unit, layout, nets, x0, y0, flip=False):
+        """A MIM array from a grid of 'c1', 'c2' and 'dummy' (row 0 at the bottom).
+
+        Bottom plates of the c1 and dummy units lie on one metal3 sheet. Top plates of each column are
+        bridged on metal4 and joined by a metal4 line in the gap above the last row of top plates, which
+        passes between the ends of the bottom-plate strips. A c2 unit keeps its own bottom plate, reached
+        by a metal4 lane in a wider column gap on its right.
+        """
+        plate = kit.cells[unit]
+        pitch_x, pitch_y, xs, ys, seconds = grid(plate, layout)
+        sign = -1 if flip else 1
+        rows, columns = len(layout), len(layout[0])
+
+        def at(x, y):
+            return x0 + x, y0 + sign * y
+
+        def box(layer, xa, ya, xb, yb):
+            (ax, ay), (bx, by) = at(xa, ya), at(xb, yb)
+            self.rect(layer, ax, ay, bx, by)
+
+        # units, and dummies shorted through their own strip
+        for row in range(rows):
+            for column in range(columns):
+                kind = layout[row][column]
+                cx, cy = xs[column], ys[row]
+                self.place(kit, unit, *at(cx, cy), flip)
+                if kind == "dummy":
+                    box(METAL4, cx + plate.top[1][0] - 0.1, cy - 1.0, cx + plate.strip[0][0] + 0.1, cy + 1.0)
+
+        # bottom-plate sheet with a keep-out around each second plate
+        (ax, ay), (bx, by) = at(xs[0] - pitch_x / 2, ys[0] - pitch_y / 2), at(xs[-1] + pitch_x / 2, ys[-1] + pitch_y / 2)
+        sheet = [gdstk.rectangle((ax, ay), (bx, by))]
+        holes = []
+        for row, column in seconds:
+            (ax, ay) = at(xs[column] + plate.x0 - 1.2, ys[row] + plate.y0 - 1.2)
+            (bx, by) = at(xs[column] + plate.x1 + 0.6, ys[row] + plate.y1 + 1.2)
+            holes.append(gdstk.rectangle((ax, ay), (bx, by)))
+        for polygon in gdstk.boolean(sheet, holes, "not", layer=METAL3, datatype=DRAWING):
+            self.cell.add(polygon)
+
+        # top plates: column bridges and one line out to the right
+        live = [[kind in ("c1", "c2") for kind in line] for line in layout]
+        top_row = max(row for row in range(rows) if any(live[row]))
+        line_y = (ys[top_row] + ys[top_row + 1]) / 2 if top_row + 1 < rows else ys[top_row] + pitch_y / 2
+        bridge = (plate.top[0][0] + 0.5, plate.top[1][0] - 0.5)
+        for column in range(columns):
+            for row in range(rows):
+                if not live[row][column]:
+                    continue
+                above = row + 1 < rows and live[row + 1][column]
+                if above or row == top_row:
+                    y_end = ys[row + 1] + plate.top[0][1] + 0.1 if above else line_y + 0.2
+                    box(METAL4, xs[column] + bridge[0], ys[row] + plate.top[1][1] - 0.1, xs[column] + bridge[1], y_end)
+        line_x0 = min(xs[column] for line in live for column, on in enumerate(line) if on) + bridge[0]
+        line_x1 = xs[-1] + pitch_x / 2 + 1.5
+        box(METAL4, line_x0, line_y - 0.2, line_x1, line_y + 0.2)
+        self.via(METAL3, *at(line_x1 - 0.2, line_y), 0.2)
+        self.tracks.append([nets["top"], at(0, line_y)[1], at(line_x1 - 0.4, 0)[0], None])
+
+        # bottom-plate sheet out on metal3
+        sheet_row = 1 if rows > 2 else 0
+        self.tracks.append([nets["bottom"], at(0, ys[sheet_row])[1], at(xs[-1] + pitch_x / 2 - 0.4, 0)[0], None])
+
+        # second plate's bottom down its lane and out under the array
+        for row, column in seconds:
+            cx, cy = xs[column], ys[row]
+            middle = (xs[column] + xs[column + 1]) / 2
+            exit_y = ys[0] - pitch_y / 2 - 1.5
+            box(METAL4, cx + plate.strip[0][0], cy - 4.0, middle + 0.3, cy - 3.0)
+            box(METAL4, middle - 0.3, cy - 3.0, middle + 0.3, exit_y - 0.2)
+            self.via(METAL3, *at(middle, exit_y), 0.2)
+            self.tracks.append([nets["second"], at(0, exit_y)[1], at(middle - 0.2, 0)[0], None])
+        return y0 + sign * (ys[-1] + pitch_y / 2)
+
+
+def grid(plate, layout):
+    """Pitches and unit centres of a MIM array, and where its second plates are."""
+    pitch_x, pitch_y = snap(plate.x1 - plate.x0 + 0.74), snap(plate.y1 - plate.y0 + 1.1)
+    rows, columns = len(layout), len(layout[0])
+    seconds = [(row, column) for row in range(rows) for column in range(columns) if layout[row][column] == "c2"]
+
+    # widen the gaps around the second plate, which must keep 1.34 um from unrelated metal3
+    column_gap, row_gap = [0.0] * columns, [0.0] * rows
+    for row, column in seconds:
+        column_gap[column - 1], column_gap[column] = 1.0, 2.0
+        row_gap[row - 1], row_gap[row] = 1.0, 1.0
+    xs = [snap(column * pitch_x + sum(column_gap[:column])) for column in range(columns)]
+    ys = [snap(row * pitch_y + sum(row_gap[:row])) for row in range(rows)]
+    return pitch_x, pitch_y, xs, ys, seconds
+
+
+def ota(kit, sizes):
+    pair_w, pair_l = sizes["ota_pair_w"] / 4, sizes["ota_pair_l"]
+    pair = kit.mos(NFET_LVT, pair_w, pair_l)
+    ncas = kit.mos(NFET, sizes["ota_ncas_w"], sizes["ota_ncas_l"])
+    load = kit.mos(PFET_LVT, sizes["ota_load_w"], sizes["ota_load_l"])
+    pcas = kit.mos(PFET_LVT, sizes["ota_pcas_w"], sizes["ota_pcas_l"])
+    fingers = int(sizes["ota_tail_fingers"])
+    if fingers % 2:
+        sys.exit("layout: the tail is drawn as two halves and needs an even finger count")
+    tail = kit.mos(NFET, 1, 4, fingers // 2)
+    diode = kit.mos(NFET, 1, 4)
+    pcas_sink = kit.mos(NFET, 1, 8)
+    cascode_diode = kit.mos(NFET, 3, 1)
+    pcas_diode = kit.mos(PFET, 0.5, 16)
+    return pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode
+
+
+def draw_ota(kit, names):
+    pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode = names
+    block = Block("ota", ["vdd", "vss", "inp", "inn", "out", "iota"])
+    tail_strips = ["vss" if index % 2 == 0 else "tail" for index in range(len(kit.cells[tail].strips))]
+
+    # pair halves, ABBA over BAAB, dummies at the ends
+    dummy = (pair, ["vss", "vss"], "vss", "vss")
+    a_left, a_right = (pair, ["n1", "tail"], "inp", "vss"), (pair, ["tail", "n1"], "inp", "vss")
+    b_left, b_right = (pair, ["n2", "tail"], "inn", "vss"), (pair, ["tail", "n2"], "inn", "vss")
+    rows = [
+        [(tail, tail_strips, "iota", "vss"), (tail, tail_strips, "iota", "vss"), (diode, ["iota", "vss"], "iota", "vss"),
+         (pcas_sink, ["vcp", "vss"], "iota", "vss"), (cascode_diode, ["vcn", "nb"], "vcn", "vss"),
+         (cascode_diode, ["nb", "vss"], "nb", "vss")],
+        [dummy, a_left, b_left, b_right, a_right, dummy],
+        [dummy, b_left, a_left, a_right, b_right, dummy],
+        [(ncas, ["x1", "n1"], "vcn", "vss"), (ncas, ["n2", "out"], "vcn", "vss")],
+        [(load, ["p1", "vdd"], "x1", "vdd"), (load, ["vdd", "p2"], "x1", "vdd")],
+        [(pcas, ["x1", "p1"], "vcp", "vdd"), (pcas, ["p2", "out"], "vcp", "vdd"), 3.0,
+         (pcas_diode, ["vcp", "vdd"], "vcp", "vdd"), (pcas_diode, ["vcn", "vdd"], "vcp", "vdd")],
+    ]
+
+    # centre each row on x = 0
+    y = 0.0
+    for index, items in enumerate(rows):
+        span = sum(item if isinstance(item, (int, float)) else kit.cells[item[0]].x1 - kit.cells[item[0]].x0 + DEVICE_GAP
+                   for item in items) - DEVICE_GAP
+        height = max(kit.cells[item[0]].y1 - kit.cells[item[0]].y0 for item in items if not isinstance(item, (int, float)))
+        gap = 3.0 if index == 4 else 1.5
+        y = block.row(kit, items, snap(-span / 2), snap(y + gap + height))
+    block.spines()
+    return block
+
+
+def feedback(kit, sizes):
+    units = int(sizes["fb_c1_units"])
+    unit = kit.mim(10, 10)
+    load_unit = kit.mim(17.5, 17.5)
+    pseudo = kit.mos(PFET_LVT, 0.5, 20)
+    tap = kit.mos(NFET, 1, 1)
+    return units, unit, load_unit, pseudo, tap
+
+
+def array_layout(units):
+    """C1 units around C2 in the middle, spare inner places as dummies on the bottom row, and a dummy ring."""
+    columns = 12
+    rows = -(-(units + 1) // columns)
+    inner = [["c1"] * columns for _ in range(rows)]
+    inner[rows // 2][columns // 2 - 1] = "c2"
+    spare = rows * columns - units - 1
+    for index in range(spare):
+        column = index // 2 if index % 2 == 0 else columns - 1 - index // 2
+        inner[0][column] = "dummy"
+    ring = [["dummy"] * (columns + 2)]
+    return ring + [["dummy"] + line + ["dummy"] for line in inner] + ring
+
+
+def draw_feedback(kit, names):
+    units, unit, load_unit, pseudo, tap = names
+
+    # keep the summing nodes short and clear of other long wires, in the channel and among the spines
+    ports = ["vss", "in_p", "in_n", "sum_m", "sum_p", "out", "vref", "vgps", "vwell"]
+    order = ["in_p", "sum_m", "out", "rm1", "rm2", "vgps", "vss", "vwell", "rp1", "rp2", "vref", "sum_p", "in_n"]
+    block = Block("feedback", ports, order, quiet=["sum_m", "sum_p"])
+
+    layout = array_layout(units)
+    found = sum(line.count("c1") for line in layout)
+    if found != units:
+        sys.exit(f"layout: the array holds {found} C1 units, not {units}")
+    pitch_x, pitch_y, xs, ys, _ = grid(kit.cells[unit], layout)
+    below, above = pitch_y / 2 + 2.0, ys[-1] + pitch_y / 2
+
+    # non-inverting side upright, its top-plate line facing the pseudo-resistors
+    y = below
+    block.capacitors(kit, unit, layout, {"top": "sum_p", "bottom": "in_n", "second": "vref"}, 6.0, y)
+    y += above
+
+    # pseudo-resistor stacks side by side, with a substrate tap
+    row = [(tap, ["vss", "vss"], "vss", "vss"), 3.0]
+    for side, first, last in (("m", "sum_m", "out"), ("p", "sum_p", "vref")):
+        chain = [first, f"r{side}1", f"r{side}2", last]
+        row += [(pseudo, [chain[index], chain[index + 1]], "vgps", "vwell") for index in range(3)]
+    height = kit.cells[pseudo].y1 - kit.cells[pseudo].y0
+    y = block.row(kit, row, 6.0, snap(y + 3.0 + height))
+
+    # inverting side mirrored above, then the load capacitor
+    y = snap(y + 3.0 + above)
+    block.capacitors(kit, unit, layout, {"top": "sum_m", "bottom": "in_p", "second": "out"}, 6.0, y, flip=True)
+    y += below + 2.0
+    block.capacitors(kit, load_unit, [["c1", "c1"], ["c1", "c1"]], {"top": "out", "bottom": "vss"}, 6.0,
+                     snap(y + (kit.cells[load_unit].y1 - kit.cells[load_unit].y0) / 2 + 0.6))
+    block.spines()
+    return block
+
+
+def main():
+    sizes = read_sizes(ROOT / "circuits" / "sizes.spice")
+    print("layout: sizes " + ", ".join(f"{name} {sizes[name]:g}" for name in SIZES))
+    kit = Kit(OUT / "devices")
+    ota_names = ota(kit, sizes)
+    feedback_names = feedback(kit, sizes)
+    kit.build()
+
+    for draw, names in ((draw_ota, ota_names), (draw_feedback, feedback_names)):
+        block = draw(kit, names)
+        library = gdstk.Library()
+        library.add(block.cell, *block.cell.dependencies(True))
+        path = OUT / f"{block.cell.name}.gds"
+        library.write_gds(str(path))
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        print(f"layout: wrote {path.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
