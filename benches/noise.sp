@@ -25,14 +25,24 @@ xfix vdd 0 vdrv tis_p 0 out en set i2 i1 i0 f3 f2 f1 f0 fixture
 * summing-node charge probe for the release estimate, C1/(C1 + Cin) taken as 0.9
 erelease release 0 value={v(xfix.xdut.xch.sum_p) - v(xfix.xdut.xch.sum_m) - 0.9*(v(xfix.in_n) - v(xfix.in_p))}
 
+* copy of the OTA held at the real one's pin voltages, for its current
+* The drawn OTA's devices carry the extractor's names, so its branches are not probed by name.
+xotc votc otc otc_p otc_n otc_out otc_iota ota
+votc votc 0 {vdd}
+votc_vss otc 0 0
+eotc_p otc_p 0 value={v(xfix.xdut.xch.sum_p)}
+eotc_n otc_n 0 value={v(xfix.xdut.xch.sum_m)}
+eotc_out otc_out 0 value={v(xfix.xdut.xch.amp)}
+eotc_iota otc_iota 0 value={v(xfix.xdut.iota)}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* OTA supply current, from its branches to ground
+* OTA supply current, from the copy's ground
 op
-let i_ota = @m.xfix.xdut.xch.xota.xm9.msky130_fd_pr__nfet_01v8[id] + @m.xfix.xdut.xch.xota.xm10.msky130_fd_pr__nfet_01v8[id] + @m.xfix.xdut.xch.xota.xm11.msky130_fd_pr__nfet_01v8[id] + @m.xfix.xdut.xch.xota.xm15.msky130_fd_pr__nfet_01v8[id]
+let i_ota = i(votc_vss)
 print i_ota
 echo "$&i_ota" > i_ota.txt
 
