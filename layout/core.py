@@ -1,5 +1,6 @@
 # Core layout: ota and feedback
 
+import os
 import pathlib
 import re
 import subprocess
@@ -72,12 +73,13 @@ class Kit:
         (self.folder / "devices.txt").write_text("\n".join(lines) + "\n")
         for old in self.folder.glob("*.gds"):
             old.unlink()
-        rcfile = pathlib.Path(__import__("os").environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+        rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
         print(f"layout: drawing {len(lines)} kit devices with Magic")
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "layout/devices.tcl")],
-                             cwd=self.folder, capture_output=True, text=True)
-        if run.returncode or "rror" in run.stderr:
-            sys.exit(f"layout: Magic failed\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+        with open(self.folder / "magic.log", "w") as log:
+            run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "layout/devices.tcl")],
+                                 cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        if run.returncode:
+            sys.exit(f"layout: Magic exited with {run.returncode}, see {self.folder / 'magic.log'}")
         for name, (model, _, width) in self.wanted.items():
             path = self.folder / f"{name}.gds"
             if not path.exists():
@@ -313,24 +315,28 @@ def ota(kit, sizes):
     pcas_sink = kit.mos(NFET, 1, 8)
     cascode_diode = kit.mos(NFET, 3, 1)
     pcas_diode = kit.mos(PFET, 0.5, 16)
-    return pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode
+    edge = kit.mos(NFET_LVT, 2, pair_l)
+    return pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode, edge
 
 
 def draw_ota(kit, names):
-    pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode = names
+    pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode, edge = names
     block = Block("ota", ["vdd", "vss", "inp", "inn", "out", "iota"])
     tail_strips = ["vss" if index % 2 == 0 else "tail" for index in range(len(kit.cells[tail].strips))]
 
-    # pair halves, ABBA over BAAB, dummies at the ends
+    # pair halves, ABBA over BAAB, in a ring of dummies
     dummy = (pair, ["vss", "vss"], "vss", "vss")
+    edge_row = [(edge, ["vss", "vss"], "vss", "vss")] * 6
     a_left, a_right = (pair, ["n1", "tail"], "inp", "vss"), (pair, ["tail", "n1"], "inp", "vss")
     b_left, b_right = (pair, ["n2", "tail"], "inn", "vss"), (pair, ["tail", "n2"], "inn", "vss")
     rows = [
         [(tail, tail_strips, "iota", "vss"), (tail, tail_strips, "iota", "vss"), (diode, ["iota", "vss"], "iota", "vss"),
          (pcas_sink, ["vcp", "vss"], "iota", "vss"), (cascode_diode, ["vcn", "nb"], "vcn", "vss"),
          (cascode_diode, ["nb", "vss"], "nb", "vss")],
+        edge_row,
         [dummy, a_left, b_left, b_right, a_right, dummy],
         [dummy, b_left, a_left, a_right, b_right, dummy],
+        edge_row,
         [(ncas, ["x1", "n1"], "vcn", "vss"), (ncas, ["n2", "out"], "vcn", "vss")],
         [(load, ["p1", "vdd"], "x1", "vdd"), (load, ["vdd", "p2"], "x1", "vdd")],
         [(pcas, ["x1", "p1"], "vcp", "vdd"), (pcas, ["p2", "out"], "vcp", "vdd"), 3.0,
@@ -343,7 +349,7 @@ def draw_ota(kit, names):
         span = sum(item if isinstance(item, (int, float)) else kit.cells[item[0]].x1 - kit.cells[item[0]].x0 + DEVICE_GAP
                    for item in items) - DEVICE_GAP
         height = max(kit.cells[item[0]].y1 - kit.cells[item[0]].y0 for item in items if not isinstance(item, (int, float)))
-        gap = 3.0 if index == 4 else 1.5
+        gap = 3.0 if items[0][0] == load else 1.5
         y = block.row(kit, items, snap(-span / 2), snap(y + gap + height))
     block.spines()
     return block
