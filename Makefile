@@ -8,7 +8,7 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells layout sequencer-check sim corners mc trim model flow test check clean
+.PHONY: all tables size rtl cells layout layout-picture sequencer-check sim corners mc trim model flow test check clean
 
 all: rtl cells
 
@@ -50,6 +50,9 @@ build/rtl/sequencer_cells.spice: rtl/sequencer.sv flow/config.mk flow/constraint
 # core drawn from the kit's device generators
 layout:
 	$(PYTHON) layout/core.py
+
+layout-picture: layout
+	$(PYTHON) layout/plot.py doc/core_layout.png
 
 # benches while designing
 sim: rtl cells
