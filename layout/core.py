@@ -1,5 +1,6 @@
 # Core layout: ota and feedback
 
+import math
 import os
 import pathlib
 import re
@@ -123,10 +124,11 @@ class Plate:
 class Block:
     """One top cell: devices in rows, a metal3 channel above each row, metal4 spines on the right."""
 
-    def __init__(self, name, ports, order=None, quiet=()):
+    def __init__(self, name, ports, order=None, quiet=(), track_order=None):
         self.cell = gdstk.Cell(name)
         self.ports = ports
         self.order = order or ports
+        self.track_order = track_order or self.order
         self.quiet = set(quiet)
         self.tracks = []
         self.right = 0.0
@@ -142,35 +144,43 @@ class Block:
         self.cell.add(gdstk.rectangle((snap(x - cut / 2), snap(y - cut / 2)), (snap(x + cut / 2), snap(y + cut / 2)),
                                       layer=lower, datatype=CUT))
 
-    def place(self, kit, name, x, y, flip=False):
-        self.cell.add(gdstk.Reference(kit.cells[name].cell, (snap(x), snap(y)), x_reflection=flip))
-        self.right = max(self.right, x + kit.cells[name].x1)
+    def place(self, kit, name, x, y, flip=False, mirror=False):
+        # Mirror about the y axis by reflecting about x and turning half a turn
+        self.cell.add(gdstk.Reference(kit.cells[name].cell, (snap(x), snap(y)), rotation=math.pi if mirror else 0,
+                                      x_reflection=flip or mirror))
+        self.right = max(self.right, x + (-kit.cells[name].x0 if mirror else kit.cells[name].x1))
 
     def row(self, kit, items, x, y_top, gap=DEVICE_GAP):
-        """Place (cell, strip nets, gate net, guard net) left to right, tops level, and wire them up."""
+        """Place (cell, strip nets, gate net, guard net[, mirrored]) left to right, tops level, and wire them up.
+
+        Strip nets run from left to right as drawn, so a mirrored device takes them in the same order.
+        """
         pins = []
         for item in items:
             if isinstance(item, (int, float)):
                 x += item
                 continue
-            name, strip_nets, gate_net, guard_net = item
+            name, strip_nets, gate_net, guard_net, *mirrored = item
+            mirror = bool(mirrored and mirrored[0])
             device = kit.cells[name]
             if len(strip_nets) != len(device.strips):
                 sys.exit(f"layout: {name} has {len(device.strips)} strips, given {len(strip_nets)} nets")
-            origin = (snap(x - device.x0), snap(y_top - device.y1))
-            self.place(kit, name, *origin)
-            for net, (px, py) in zip(strip_nets, device.strips):
+            sign = -1 if mirror else 1
+            origin = (snap(x + (device.x1 if mirror else -device.x0)), snap(y_top - device.y1))
+            self.place(kit, name, *origin, mirror=mirror)
+            strips = sorted((sign * px, py) for px, py in device.strips)
+            for net, (px, py) in zip(strip_nets, strips):
                 pins.append((net, origin[0] + px, origin[1] + py))
             for px, py in device.gates:
-                pins.append((gate_net, origin[0] + px, origin[1] + py))
-            pins.append((guard_net, origin[0] + device.guard[0], origin[1] + device.guard[1]))
-            x = origin[0] + device.x1 + gap
+                pins.append((gate_net, origin[0] + sign * px, origin[1] + py))
+            pins.append((guard_net, origin[0] + sign * device.guard[0], origin[1] + device.guard[1]))
+            x = origin[0] + (-device.x0 if mirror else device.x1) + gap
         return self.channel(pins, y_top)
 
     def channel(self, pins, y_top):
         """Drop every pin through via1 onto a metal2 stub that rises to its net's metal3 track."""
         nets = sorted(dict.fromkeys(net for net, _, _ in pins),
-                      key=lambda net: self.order.index(net) if net in self.order else len(self.order))
+                      key=lambda net: self.track_order.index(net) if net in self.track_order else len(self.track_order))
         level, slot = {}, 0
         for net in nets:
             slot += 2 * (net in self.quiet)
@@ -321,7 +331,10 @@ def ota(kit, sizes):
 
 def draw_ota(kit, names):
     pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode, edge = names
-    block = Block("ota", ["vdd", "vss", "inp", "inn", "out", "iota"])
+    # keep the inputs' neighbours alike, so both summing nodes see the same load
+    ports = ["vdd", "vss", "inp", "inn", "out", "iota"]
+    order = ["vdd", "vss", "out", "iota", "vcp", "vcn", "nb", "p1", "p2", "x1", "n1", "inp", "tail", "inn", "n2"]
+    block = Block("ota", ports, order, quiet=["inp", "inn"])
     tail_strips = ["vss" if index % 2 == 0 else "tail" for index in range(len(kit.cells[tail].strips))]
 
     # pair halves, ABBA over BAAB, in a ring of dummies
@@ -381,10 +394,11 @@ def array_layout(units):
 def draw_feedback(kit, names):
     units, unit, load_unit, pseudo, tap = names
 
-    # keep the summing nodes short and clear of other long wires, in the channel and among the spines
+    # give both summing nodes mirrored neighbours, in the channel and among the spines
     ports = ["vss", "in_p", "in_n", "sum_m", "sum_p", "out", "vref", "vgps", "vwell"]
-    order = ["in_p", "sum_m", "out", "rm1", "rm2", "vgps", "vss", "vwell", "rp1", "rp2", "vref", "sum_p", "in_n"]
-    block = Block("feedback", ports, order, quiet=["sum_m", "sum_p"])
+    spines = ["in_p", "out", "sum_m", "vgps", "vss", "vwell", "sum_p", "vref", "in_n"]
+    tracks = ["out", "vref", "rm1", "rm2", "rp1", "rp2", "vgps", "sum_m", "vss", "sum_p", "vwell"]
+    block = Block("feedback", ports, spines, quiet=["sum_m", "sum_p"], track_order=tracks)
 
     layout = array_layout(units)
     found = sum(line.count("c1") for line in layout)
@@ -402,7 +416,8 @@ def draw_feedback(kit, names):
     row = [(tap, ["vss", "vss"], "vss", "vss"), 3.0]
     for side, first, last in (("m", "sum_m", "out"), ("p", "sum_p", "vref")):
         chain = [first, f"r{side}1", f"r{side}2", last]
-        row += [(pseudo, [chain[index], chain[index + 1]], "vgps", "vwell") for index in range(3)]
+        stack = [(pseudo, [chain[index], chain[index + 1]], "vgps", "vwell", side == "m") for index in range(3)]
+        row += [(name, nets[::-1], *rest) for name, nets, *rest in stack[::-1]] if side == "m" else stack
     height = kit.cells[pseudo].y1 - kit.cells[pseudo].y0
     y = block.row(kit, row, 6.0, snap(y + 3.0 + height))
 
