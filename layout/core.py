@@ -394,10 +394,11 @@ def array_layout(units):
 def draw_feedback(kit, names):
     units, unit, load_unit, pseudo, tap = names
 
-    # give both summing nodes mirrored neighbours, in the channel and among the spines
+    # Put vgps midway between the summing nodes in the channel and among the spines. It settles
+    # for milliseconds after a wake, and any coupling it has to one summing node alone reaches the output.
     ports = ["vss", "in_p", "in_n", "sum_m", "sum_p", "out", "vref", "vgps", "vwell"]
-    spines = ["in_p", "out", "sum_m", "vgps", "vss", "vwell", "sum_p", "vref", "in_n"]
-    tracks = ["out", "vref", "rm1", "rm2", "rp1", "rp2", "vgps", "sum_m", "vss", "sum_p", "vwell"]
+    spines = ["in_p", "out", "sum_m", "vgps", "sum_p", "vref", "in_n", "vss", "vwell"]
+    tracks = ["out", "vref", "rm1", "rm2", "rp1", "rp2", "vwell", "sum_m", "vgps", "sum_p", "vss"]
     block = Block("feedback", ports, spines, quiet=["sum_m", "sum_p"], track_order=tracks)
 
     layout = array_layout(units)
