@@ -10,7 +10,7 @@ Each transistor is drawn with its own guard ring. nfet rings are tied to vss, an
 
 The OTA's input pair is split into four halves a device (25/6 um each). They are placed ABBA over BAAB, with a full-size dummy at each row end and a row of short dummies above and below, all tied to vss. The cascodes (xm3/xm4, xm7/xm8) and the loads (xm5/xm6) stand side by side as pairs, and the tail is drawn as two 10-finger halves.
 
-In `feedback`, each input side is an array of 10 x 10 um cap_mim_m3_1 units. C1 has 105 units around the C2 unit in the middle, and a ring of dummy units surrounds them. The spare inner places sit on the row that is farthest from the top-plate line. The non-inverting side is upright below the pseudo-resistor row, and the inverting side is its mirror image above it, so both summing nodes are short. The six pseudo-resistors stand side by side between the arrays, with a dummy nfet whose ring taps the substrate to vss. The load capacitor xcl is placed above the inverting side.
+In `feedback`, each input side is an array of 10 x 10 um cap_mim_m3_1 units. C1 has 105 units around the C2 unit in the middle, and a ring of dummy units surrounds them. The spare inner places sit on the row that is farthest from the top-plate line. The non-inverting side is upright below the pseudo-resistor row, and the inverting side is its mirror image above it, so both summing nodes are short. The six pseudo-resistors stand side by side between the arrays, the inverting stack mirrored so that both summing-node terminals meet in the middle of the row. A dummy nfet at the row end taps the substrate to vss with its ring. The load capacitor xcl is placed above the inverting side.
 
 | wire | layer | route |
 |---|---|---|
@@ -19,7 +19,9 @@ In `feedback`, each input side is an array of 10 x 10 um cap_mim_m3_1 units. C1 
 | C2 bottom plate (out, vref) | metal4 | a lane in the widened column gap to the right of C2 |
 | dummy units | metal4 | top plate shorted to its own bottom-plate strip |
 
-The gaps around each C2 are widened by 1 um (2 um on the lane side), because capm must keep 1.34 um from metal3 of another net. The summing-node tracks and spines are given two empty pitches on each side to keep other long wires away from them.
+The gaps around each C2 are widened by 1 um (2 um on the lane side), because capm must keep 1.34 um from metal3 of another net.
+
+Both summing nodes, and both OTA inputs, get mirrored neighbours in their channel and among the spines, with two empty pitches on each side. Any capacitance that one summing node has and the other lacks turns common mode into output. vgps runs midway between the two summing nodes, because it settles for milliseconds after a wake (1.35 V to 0.49 V over the first 12 ms at tt), and 3 fF on sum_m alone moved the output by about 1 mV/ms.
 
 ## Running it
 
@@ -45,6 +47,6 @@ The planted fault tests/faults/ota_pair_drain_crossed.patch wires two halves of 
 
 The generator draws a MIM capacitor of at most 30 um a side, so xcl (35 x 35 um in the schematic) is drawn as four 17.5 x 17.5 um units with the same area. LVS compares MIM capacitors by area after parallel units are merged, so the single C1 and xcl devices of the schematic match the drawn units.
 
-Magic adds about 4.6 % between the plates of every unit. C1 and C2 are routed alike, so the ratio moves by about 2 % (from 105 to about 102.6), mostly from the C2 lane and the output wiring next to the top plates.
+Magic adds about 4.6 % between the plates of every unit. C1 and C2 are routed alike, so the extracted ratio stays near 104 against the 105 drawn units, and the rest is the C2 lane and the output wiring next to the top plates.
 
 The extracted netlist numbers its devices afresh, so a bench cannot probe a device inside `ota` or `feedback` by its schematic name. The noise bench and the model therefore read the OTA at its pins, from a copy of the OTA held at the real one's pin voltages (supply current, gm with the output shorted, and input capacitance with the other input held).
