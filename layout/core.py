@@ -1,4 +1,4 @@
-# Core layout: ota and feedback
+# Core layout of ota and feedback
 
 import math
 import os
@@ -221,13 +221,7 @@ class Block:
             self.rect(METAL3, x0, y - 0.2, x1, y + 0.2)
 
     def capacitors(self, kit, unit, layout, nets, x0, y0, flip=False):
-        """A MIM array from a grid of 'c1', 'c2' and 'dummy' (row 0 at the bottom).
-
-        Bottom plates of the c1 and dummy units lie on one metal3 sheet. Top plates of each column are
-        bridged on metal4 and joined by a metal4 line in the gap above the last row of top plates, which
-        passes between the ends of the bottom-plate strips. A c2 unit keeps its own bottom plate, reached
-        by a metal4 lane in a wider column gap on its right.
-        """
+        """A MIM array from a grid of 'c1', 'c2' and 'dummy', row 0 at the bottom."""
         plate = kit.cells[unit]
         pitch_x, pitch_y, xs, ys, seconds = grid(plate, layout)
         sign = -1 if flip else 1
@@ -240,7 +234,7 @@ class Block:
             (ax, ay), (bx, by) = at(xa, ya), at(xb, yb)
             self.rect(layer, ax, ay, bx, by)
 
-        # units, and dummies shorted through their own strip
+        # place units, short the dummies
         for row in range(rows):
             for column in range(columns):
                 kind = layout[row][column]
@@ -249,7 +243,7 @@ class Block:
                 if kind == "dummy":
                     box(METAL4, cx + plate.top[1][0] - 0.1, cy - 1.0, cx + plate.strip[0][0] + 0.1, cy + 1.0)
 
-        # bottom-plate sheet with a keep-out around each second plate
+        # draw the sheet, clear of C2
         (ax, ay), (bx, by) = at(xs[0] - pitch_x / 2, ys[0] - pitch_y / 2), at(xs[-1] + pitch_x / 2, ys[-1] + pitch_y / 2)
         sheet = [gdstk.rectangle((ax, ay), (bx, by))]
         holes = []
@@ -260,7 +254,8 @@ class Block:
         for polygon in gdstk.boolean(sheet, holes, "not", layer=METAL3, datatype=DRAWING):
             self.cell.add(polygon)
 
-        # top plates: column bridges and one line out to the right
+        # Bridge the top plates down each column to one line between the top rows. The line passes
+        # between the ends of the bottom-plate strips, so it needs no other layer.
         live = [[kind in ("c1", "c2") for kind in line] for line in layout]
         top_row = max(row for row in range(rows) if any(live[row]))
         line_y = (ys[top_row] + ys[top_row + 1]) / 2 if top_row + 1 < rows else ys[top_row] + pitch_y / 2
@@ -279,11 +274,11 @@ class Block:
         self.via(METAL3, *at(line_x1 - 0.2, line_y), 0.2)
         self.tracks.append([nets["top"], at(0, line_y)[1], at(line_x1 - 0.4, 0)[0], None])
 
-        # bottom-plate sheet out on metal3
+        # take the sheet out on metal3
         sheet_row = 1 if rows > 2 else 0
         self.tracks.append([nets["bottom"], at(0, ys[sheet_row])[1], at(xs[-1] + pitch_x / 2 - 0.4, 0)[0], None])
 
-        # second plate's bottom down its lane and out under the array
+        # run C2's bottom plate down its lane
         for row, column in seconds:
             cx, cy = xs[column], ys[row]
             middle = (xs[column] + xs[column + 1]) / 2
@@ -331,13 +326,13 @@ def ota(kit, sizes):
 
 def draw_ota(kit, names):
     pair, ncas, load, pcas, tail, diode, pcas_sink, cascode_diode, pcas_diode, edge = names
-    # keep the inputs' neighbours alike, so both summing nodes see the same load
+    # Give both inputs alike neighbours, so both summing nodes carry the same load.
     ports = ["vdd", "vss", "inp", "inn", "out", "iota"]
     order = ["vdd", "vss", "out", "iota", "vcp", "vcn", "nb", "p1", "p2", "x1", "n1", "inp", "tail", "inn", "n2"]
     block = Block("ota", ports, order, quiet=["inp", "inn"])
     tail_strips = ["vss" if index % 2 == 0 else "tail" for index in range(len(kit.cells[tail].strips))]
 
-    # pair halves, ABBA over BAAB, in a ring of dummies
+    # ring ABBA over BAAB with dummies
     dummy = (pair, ["vss", "vss"], "vss", "vss")
     edge_row = [(edge, ["vss", "vss"], "vss", "vss")] * 6
     a_left, a_right = (pair, ["n1", "tail"], "inp", "vss"), (pair, ["tail", "n1"], "inp", "vss")
@@ -356,7 +351,7 @@ def draw_ota(kit, names):
          (pcas_diode, ["vcp", "vdd"], "vcp", "vdd"), (pcas_diode, ["vcn", "vdd"], "vcp", "vdd")],
     ]
 
-    # centre each row on x = 0
+    # centre each row
     y = 0.0
     for index, items in enumerate(rows):
         span = sum(item if isinstance(item, (int, float)) else kit.cells[item[0]].x1 - kit.cells[item[0]].x0 + DEVICE_GAP
@@ -408,12 +403,12 @@ def draw_feedback(kit, names):
     pitch_x, pitch_y, xs, ys, _ = grid(kit.cells[unit], layout)
     below, above = pitch_y / 2 + 2.0, ys[-1] + pitch_y / 2
 
-    # non-inverting side upright, its top-plate line facing the pseudo-resistors
+    # place the non-inverting side
     y = below
     block.capacitors(kit, unit, layout, {"top": "sum_p", "bottom": "in_n", "second": "vref"}, 6.0, y)
     y += above
 
-    # pseudo-resistor stacks side by side, with a substrate tap
+    # place both stacks and a tap
     row = [(tap, ["vss", "vss"], "vss", "vss"), 3.0]
     for side, first, last in (("m", "sum_m", "out"), ("p", "sum_p", "vref")):
         chain = [first, f"r{side}1", f"r{side}2", last]
@@ -422,7 +417,7 @@ def draw_feedback(kit, names):
     height = kit.cells[pseudo].y1 - kit.cells[pseudo].y0
     y = block.row(kit, row, 6.0, snap(y + 3.0 + height))
 
-    # inverting side mirrored above, then the load capacitor
+    # mirror the inverting side, add xcl
     y = snap(y + 3.0 + above)
     block.capacitors(kit, unit, layout, {"top": "sum_m", "bottom": "in_p", "second": "out"}, 6.0, y, flip=True)
     y += below + 2.0
