@@ -8,7 +8,7 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells sequencer-check sim corners mc crossings trim wake-cases model flow test check clean
+.PHONY: all tables size rtl cells layout layout-picture sequencer-check sim corners mc crossings trim wake-cases model flow test check clean
 
 all: rtl cells
 
@@ -47,24 +47,31 @@ build/rtl/sequencer_cells.spice: rtl/sequencer.sv flow/config.mk flow/constraint
 	mkdir -p build/rtl
 	$(PYTHON) -m singlespike.cells_netlist
 
+# core drawn from the kit's device generators
+layout:
+	$(PYTHON) layout/core.py
+
+layout-picture: layout
+	$(PYTHON) layout/plot.py doc/core_layout.png
+
 # benches while designing
-sim: rtl cells
+sim: rtl cells layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-corners: rtl cells
+corners: rtl cells layout
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
 
 # crossings of the supply range against the process corners, and of the passives
 CROSSING_BENCHES := startup ac noise loop cmrr supply function wakeup
 
-crossings: rtl cells
+crossings: rtl cells layout
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_1v62
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --out build/crossings/ss_cold_1v98
 	for passives in low high; do for process in ss ff tt; do \
 	    $(PYTHON) -m singlespike.trim --corner $$process --res $$passives --cap $$passives --out build/crossings/trim_$${process}_$$passives || exit 1; \
 	done; done
 
-mc: rtl
+mc: rtl layout
 	signoff sim $(CONFIG) cmrr --corner tt --samples 300
 	signoff sim $(CONFIG) wakeup --corner tt --samples 40
 
@@ -85,7 +92,9 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl cells test
+check: rtl cells layout test
+	signoff run signoff/ota.toml
+	signoff run signoff/feedback.toml
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
