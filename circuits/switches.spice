@@ -1,14 +1,38 @@
-* fast-settle and power-down switches
+* settle switches with a tracked release
 
 .subckt switches vdd vss sum_m sum_p out vref settle record bias_en
 
 * settle switches, equal so their charge is common mode
-xsm sum_m settle out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8.6 kOhm at ss_cold with body effect puts its pole with C1 near 880 kHz, over five times the settle loop's crossover; about 0.3 fC of channel charge
-xsp sum_p settle vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xsm
+xsm sum_m gate out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8.6 kOhm at ss_cold with body effect puts its pole with C1 near 880 kHz, over five times the settle loop's crossover; about 0.3 fC of channel charge
+xsp sum_p gate vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xsm
 
-* join gate drive
-xinp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives two gates
+* control inverters
+xsip settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives three gates
+xsin settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xinp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives four gates
 xinn bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+
+* gate line held at vdd while settling
+xup1 up settle_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high threshold and 0.5 um, so its leakage at ff_hot stays far below the replica's 0.3 nA at the end of the release
+xup2 gate bias_en_b up vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in series, so the line is never driven up in power-down
+
+* gate line capacitance, returned to the local vref copy
+* The bottom plate sits on vloc, so the replica's discharge current circulates through
+* C_g and only the gates' own few fF of charge reach vloc.
+xcg gate vloc sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 308 fF, with the gates near 1.6 C2; the replica's effective n near 0.6 then gives R C2 near the time since release
+
+* tracking replica
+xrep gate gate rep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same device and body as xsm and xsp, so its current follows the switch at every corner
+xrsw rep settle_b vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open while settling, where the replica would take about 55 uA from the pull-up
+
+* local copy of vref, sampled while settling
+xcloc vloc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, so the gates' charge moves vloc by a few mV
+xsample vref settle vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens on settle before settle_b closes xrsw, so no replica current reaches vref
+
+* hard pull-down of the gate line
+xdn_off gate bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once in power-down or an aborted wake, with no bias needed
+xdn_rec gate record dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ends the release when record rises
+xdn_set dn settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in series, so record never fights the pull-up
 
 * join transmission gate, closed in power-down
 xjn sum_m bias_en_b sum_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only holds the two nodes together, so minimum size
