@@ -3,7 +3,7 @@
 .include ../circuits/singlespike.spice
 .include electrode.spice
 
-.param fl_b3=1 fl_b2=0 fl_b1=0 fl_b0=0 settle_on=0
+.param fl_b3=1 fl_b2=0 fl_b1=0 fl_b0=0 settle_on=0 record_on=1 hold_on=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ xen 0 in_n electrode voffset=-20m
 * static pins through kit buffers
 ven en 0 {vdd}
 vset set 0 {settle_on*vdd}
-vrec rec 0 {(1-settle_on)*vdd}
+vrec rec 0 {record_on*vdd}
 vi2 i2 0 {vdd}
 vi1 i1 0 0
 vi0 i0 0 0
@@ -46,12 +46,30 @@ xsw vdd 0 sum_m sum_p amp vref settle record bias_en switches
 xbuf vdd 0 amp out ibuf buffer
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
+* settle gate line held for the release sweep
+* The 1 Ohm tie overrides the replica on the switches' own gate line, and is open
+* outside the sweep.
+vhold hold 0 0
+rhold hold xsw.gate {hold_on ? 1 : 1e15}
+
+* copy of the settle switch at the gate voltage, for its resistance
+* The copy at zero drain-source voltage takes out the junction leakage.
+bsg sense_g 0 v=v(xsw.gate)
+bsd sense_d 0 v=v(vref)+1m
+bss sense_s 0 v=v(vref)
+vsense sense_d sense_dm 0
+xsense sense_dm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+vzero sense_s sense_zm 0
+xzero sense_zm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .control
 set num_threads=1
-save amp amp_o vinj#branch
+save amp amp_o vinj#branch vdd vsense#branch vzero#branch
 
 * recording, voltage then current injection
 op
+let vdd_v = v(vdd)
+set supply = "$&vdd_v"
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 20 1 100meg
@@ -71,6 +89,7 @@ print pm_deg
 
 * settle switches closed
 alterparam settle_on=1
+alterparam record_on=0
 reset
 op
 alter vinj acmag=1
@@ -89,4 +108,68 @@ meas ac phase_cross_settle find t_deg when t_db=0
 meas ac a_ol_db find t_db at=10
 let pm_settle_deg = 180 + phase_cross_settle
 print pm_settle_deg
+
+* release sweep: gate held from vdd down in 10 mV steps until the switch passes 1 GOhm
+* Every point from 10 kOhm up counts, so the whole range is covered at every corner.
+alterparam settle_on=0
+alterparam record_on=0
+alterparam hold_on=1
+reset
+set gate_v = $supply
+set worst = 180
+set r_low = 1e30
+set r_high = 0
+set points = 0
+set sweeping = 1
+while $sweeping
+  alter vhold dc = $gate_v
+  op
+  let r_now = 1m/(i(vsense) - i(vzero))
+  set r_switch = "$&r_now"
+  set pm_held = 180
+  if $r_switch ge 1e4
+    alter vinj acmag=1
+    alter iinj acmag=0
+    ac dec 20 1 100meg
+    let tv = -v(amp_o)/v(amp)
+    set tv_plot = "$curplot"
+    alter vinj acmag=0
+    alter iinj acmag=1
+    ac dec 20 1 100meg
+    let ti = i(vinj)/(1-i(vinj))
+    let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
+    let t_db = db(t)
+    let t_deg = 180/pi*cph(t)
+    meas ac phase_held find t_deg when t_db=0 fall=last
+    let pm_now = 180 + phase_held
+    set pm_held = "$&pm_now"
+    alter iinj acmag=0
+    let count = $points + 1
+    set points = "$&count"
+    if $pm_held lt $worst
+      set worst = $pm_held
+    end
+    if $r_switch lt $r_low
+      set r_low = $r_switch
+    end
+    if $r_switch gt $r_high
+      set r_high = $r_switch
+    end
+  end
+  echo "release sweep: gate $gate_v V, switch $r_switch Ohm, margin $pm_held deg"
+  if $r_switch gt 1e9
+    set sweeping = 0
+  end
+  let next_gate = $gate_v - 0.01
+  set gate_v = "$&next_gate"
+  if $gate_v lt 0.2
+    set sweeping = 0
+  end
+end
+let pm_release_deg = $worst
+let r_release_low_ohm = $r_low
+let r_release_high_ohm = $r_high
+let release_points = $points
+print r_release_low_ohm r_release_high_ohm release_points
+print pm_release_deg
 .endc

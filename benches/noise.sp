@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-.param fl_b3=1 fl_b2=0 fl_b1=0 fl_b0=0 settle_on=0
+.param fl_b3=1 fl_b2=0 fl_b1=0 fl_b0=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,8 +11,8 @@ vdrv vdrv 0 {vdd}
 * electrode signal and static pins
 vsig tis_p 0 dc 0 ac 1
 ven en 0 {vdd}
-vset set 0 {settle_on*vdd}
-vrec rec 0 {(1-settle_on)*vdd}
+vset set 0 0
+vrec rec 0 {vdd}
 vi2 i2 0 {vdd}
 vi1 i1 0 0
 vi0 i0 0 0
@@ -22,9 +22,6 @@ vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 
 xfix vdd 0 vdrv tis_p 0 out en set rec i2 i1 i0 f3 f2 f1 f0 fixture
-
-* summing-node charge probe for the release estimate, C1/(C1 + Cin) taken as 0.9
-erelease release 0 value={v(xfix.xdut.xch.sum_p) - v(xfix.xdut.xch.sum_m) - 0.9*(v(xfix.in_n) - v(xfix.in_p))}
 
 .control
 set num_threads=1
@@ -48,13 +45,4 @@ reset
 noise v(out) vsig dec 20 10 100k
 setplot noise3
 wrdata noise_amp.txt inoise_spectrum
-
-* charge noise frozen when the settle switches open
-* Devices are silent in a transient, so the wake-up bench cannot see this. The estimate
-* integrates the settle-mode noise of the summing nodes' charge to 100 MHz.
-alterparam settle_on=1
-reset
-noise v(release) vsig dec 20 10 100meg
-setplot noise5
-wrdata release_noise.txt onoise_spectrum
 .endc

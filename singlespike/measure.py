@@ -251,21 +251,6 @@ def _noise(arguments):
         print(f"nef = {nef(v_rms, arguments.supply_current, temperature_k, f_high - f_low):.6g}")
 
 
-def release_noise(freq, density, f_low, f_high, charge_gain):
-    """Three-sigma output step from the summing-node charge noise frozen at release.
-
-    density is the noise of (v_p - v_m) - C1/(C1 + Cin) (v_inn - v_inp) in settle mode,
-    and charge_gain is (C1 + Cin)/C2, which turns the frozen charge into output volts.
-    """
-    return 3.0 * charge_gain * integrate_noise(freq, density, f_low, f_high)
-
-
-def _release(arguments):
-    freq, density = _density(arguments)
-    step = release_noise(freq, density, *arguments.band, arguments.charge_gain)
-    print(f"release_noise_3sigma_mv = {step * 1e3:.6g}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m singlespike.measure", description="Measure ngspice wrdata files.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -283,13 +268,6 @@ def main(argv=None):
     noise.add_argument("--supply-current", type=float, help="amplifier supply current in A, for NEF")
     noise.add_argument("--temperature", type=float, default=27.0, help="temperature in C for NEF (default 27)")
     noise.set_defaults(run=_noise)
-
-    release = commands.add_parser("release", help="three-sigma output step from noise frozen when the settle switches open")
-    release.add_argument("file")
-    release.add_argument("--band", type=float, nargs=2, required=True, metavar=("F_LOW", "F_HIGH"))
-    release.add_argument("--charge-gain", type=float, required=True, help="(C1 + Cin)/C2")
-    release.add_argument("--vector", help="density vector (default: the first)")
-    release.set_defaults(run=_release)
 
     arguments = parser.parse_args(argv)
     try:

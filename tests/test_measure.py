@@ -231,18 +231,3 @@ def test_missing_crossing_and_band_fail_on_command_line(tmp_path, capsys):
     (tmp_path / "low_pass.txt").write_text("\n".join(low_pass) + "\n")
     assert measure.main(["ac", str(tmp_path / "low_pass.txt")]) == 1
     assert "lower" in capsys.readouterr().err
-
-
-def test_release_noise_of_a_white_density():
-    freq = np.logspace(1, 8, 701)
-    density = np.full_like(freq, 10e-9)
-    expected = 3 * 117 * 10e-9 * math.sqrt(1e8 - 100)
-    assert measure.release_noise(freq, density, 100, 1e8, 117) == pytest.approx(expected, rel=1e-3)
-
-
-def test_release_noise_scales_with_charge_gain():
-    freq = np.logspace(1, 8, 701)
-    density = 1e-6 / np.sqrt(freq)
-    small = measure.release_noise(freq, density, 100, 1e6, 50)
-    large = measure.release_noise(freq, density, 100, 1e6, 100)
-    assert large == pytest.approx(2 * small, rel=1e-9)

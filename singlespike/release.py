@@ -1,0 +1,538 @@
+"""Release noise estimate."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from singlespike import spice
+from singlespike.measure import BOLTZMANN, ZERO_CELSIUS, MeasurementError, integrate_noise, read_wrdata
+from singlespike.trim import TrimError, build_header, resolve_corner, signoff_conditions
+
+ELECTRODE = Path("benches/electrode.spice")
+RUN_TIMEOUT_S = 600
+SEEDS = tuple(range(1, 21))
+
+# Release timing: settle mode from the settle-mode operating point, then the 64 us
+# releasing state, then record
+T_RELEASE = 20e-6
+T_RELEASING = 64e-6
+T_END = T_RELEASE + T_RELEASING + 3e-6
+
+# Take the error at the output with the seeded sources still running. Slow noise frozen
+# on the summing nodes is cancelled by the same noise carrying on, so a count of the
+# frozen charge alone would overstate the error.
+ERROR_WINDOW = (T_END - 1e-6, T_END)
+EDGE = 5e-9
+
+# Noise band of the seeded sources. Under 1 % of the settle-mode summing-node noise
+# lies above 2 MHz, and the record is long enough to hold 100 Hz.
+F_LOW = 100.0
+F_HIGH = 2e6
+SAMPLE_S = 50e-9
+RECORD_POINTS = 2 ** 18
+
+# Settle-mode .noise at the summing-node charge probe; the last number keeps every
+# device's own density
+NOISE_SWEEP = "dec 20 10 100meg 1"
+AC_SWEEP = "dec 20 10 100meg"
+CHARGE_GAIN = 117.0
+PROBE_SHARE = 0.9
+CHECK_HZ = (1e3, 1e6)
+
+# Device groups of the breakdown, by instance path
+GROUPS = (
+    ("reference", ("xref.", "xps.")),
+    ("ota_pair", ("xota.xm1.", "xota.xm2.")),
+    ("ota_loads", ("xota.xm5.", "xota.xm6.")),
+    ("ota_other", ("xota.",)),
+    ("switches", ("xsw.xsm.", "xsw.xsp.")),
+    ("pseudo_resistors", ("xfb.xrp",)),
+)
+REST = "rest"
+
+# Contributors that the transient carries, each lumped at one injection point
+LUMPED = {"reference": ("reference",), "ota": ("ota_pair", "ota_loads", "ota_other")}
+
+
+class ReleaseError(RuntimeError):
+    pass
+
+
+# Noise groups
+
+def device_totals(names):
+    """Noise vectors of whole devices, leaving out the generators inside each one."""
+    names = set(names)
+
+    def inner(name):
+        return any(name.rsplit(separator, 1)[0] in names for separator in (".", "_") if separator in name)
+
+    return sorted(name for name in names
+                  if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum" and not inner(name))
+
+
+def group_of(device):
+    path = device.split(".", 2)[-1] if device.startswith("onoise.") else device.split(".", 1)[-1]
+    path = "." + path
+    for group, prefixes in GROUPS:
+        if any(f".{prefix}" in path for prefix in prefixes):
+            return group
+    return REST
+
+
+def group_power(sweep):
+    """Output noise power density of each group, with the total as .noise gave it."""
+    devices = device_totals(sweep.vectors)
+    if not devices:
+        raise MeasurementError("the noise file holds no device contributions")
+    power = {}
+    for device in devices:
+        density = np.real(sweep.vector(device))
+        group = group_of(device)
+        power[group] = power.get(group, 0.0) + density ** 2
+    total = np.real(sweep.vector("onoise_spectrum")) ** 2
+    if not np.allclose(sum(power.values()), total, rtol=1e-6, atol=0):
+        raise MeasurementError("the device contributions do not add up to the total output noise")
+    return power, total
+
+
+def band_share(freq, power, total, band):
+    """Share of the total noise power in band that each group carries."""
+    whole = integrate_noise(freq, np.sqrt(total), *band) ** 2
+    return {group: integrate_noise(freq, np.sqrt(value), *band) ** 2 / whole for group, value in power.items()}
+
+
+# Seeded noise
+
+def shaped_noise(freq, density, seed, points=RECORD_POINTS, sample_s=SAMPLE_S, band=(F_LOW, F_HIGH)):
+    """A record whose one-sided density follows density (per rtHz) inside band and is zero outside it."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise MeasurementError("density and frequency must be 1-D and of equal length")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasurementError("the density must be finite and not negative")
+    if band[0] < freq[0] or band[1] > freq[-1]:
+        raise MeasurementError(f"the density from {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover the band")
+    if band[1] >= 0.5 / sample_s:
+        raise MeasurementError("the band reaches the Nyquist frequency")
+
+    # Shape white noise in the frequency domain
+    rng = np.random.default_rng(seed)
+    white = rng.standard_normal(points)
+    spectrum = np.fft.rfft(white)
+    bins = np.fft.rfftfreq(points, sample_s)
+    inside = (bins >= band[0]) & (bins <= band[1])
+    gain = np.zeros_like(bins)
+    floor = np.maximum(density, 1e-300)
+    gain[inside] = np.exp(np.interp(np.log(bins[inside]), np.log(freq), np.log(floor)))
+
+    # White noise of unit variance has a one-sided density of 2 sample_s
+    return np.fft.irfft(spectrum * gain / math.sqrt(2 * sample_s), points)
+
+
+def record_density(record, sample_s=SAMPLE_S, segments=16):
+    """Welch estimate of a record's one-sided density, per rtHz."""
+    record = np.asarray(record, dtype=float)
+    length = record.size // segments
+    if length < 16:
+        raise MeasurementError("the record is too short for a density estimate")
+    window = np.hanning(length)
+    power = np.zeros(length // 2 + 1)
+    for index in range(segments):
+        piece = record[index * length:(index + 1) * length]
+        power += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
+    power *= 2 * sample_s / (segments * np.sum(window ** 2))
+    return np.fft.rfftfreq(length, sample_s), np.sqrt(power)
+
+
+def pwl(times, values):
+    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, values))
+    words = points.split(" ")
+    lines = [" ".join(words[index:index + 16]) for index in range(0, len(words), 16)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+# Frozen error
+
+def output_error(t, out, quiet_t, quiet_out, window):
+    """Mean output difference from the noiseless run over window, in V."""
+    t = np.asarray(t, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if t.shape != out.shape or t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(out)):
+        raise MeasurementError("time and output records differ in shape or hold values that are not numbers")
+    start, stop = window
+    for times in (t, quiet_t):
+        if not (times[0] <= start < stop <= times[-1]):
+            raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside a record")
+    grid = np.linspace(start, stop, 201)
+    return float(np.mean(np.interp(grid, t, out) - np.interp(grid, quiet_t, quiet_out)))
+
+
+def three_sigma(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("three sigma needs at least two finite errors")
+    return 3.0 * math.sqrt(float(np.mean(errors ** 2)))
+
+
+# Decks
+
+def _body(settle, record, sources, kelvin, scales=(1.0, 1.0)):
+    """The channel at block level, with the injection points and ammeters of the bench."""
+    return "\n".join([
+        "* supplies",
+        "vdd vdd 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        "",
+        "* electrodes",
+        "xep 0 in_p electrode voffset=30m",
+        "xen 0 in_n electrode voffset=-20m",
+        "",
+        "* pins through kit buffers",
+        "ven en 0 {vdd}",
+        f"vset set 0 {settle}",
+        f"vrec rec 0 {record}",
+        "vi2 i2 0 {vdd}",
+        "vi1 i1 0 0",
+        "vi0 i0 0 0",
+        "vf3 f3 0 {vdd}",
+        "vf2 f2 0 0",
+        "vf1 f1 0 0",
+        "vf0 f0 0 0",
+        *(f"xb{pin} {pin} 0 0 vdrv vdrv {net} sky130_fd_sc_hd__buf_2" for pin, net in (
+            ("en", "bias_en"), ("set", "settle"), ("rec", "record"), ("i2", "ib_trim2"), ("i1", "ib_trim1"),
+            ("i0", "ib_trim0"), ("f3", "fl_trim3"), ("f2", "fl_trim2"), ("f1", "fl_trim1"), ("f0", "fl_trim0"))),
+        "",
+        "* blocks of the macro",
+        "xref vdd 0 bias_en ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference",
+        "xps vdd 0 bias_en ips fl_trim3 fl_trim2 fl_trim1 fl_trim0 vref vwell vgps pseudo_bias",
+        "xota vdd 0 ota_p sum_m amp iota ota",
+        "xfb 0 in_p in_n sum_m sum_p amp vref vgps vwell feedback",
+        "xsw vdd 0 sum_m sum_p amp vref settle record bias_en switches",
+        "xbuf vdd 0 amp out ibuf buffer",
+        "xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36",
+        "",
+        "* injection points: reference noise into vref, OTA noise at its input",
+        f"inref 0 vref {sources['reference']}",
+        f"vnota ota_p sum_p {sources['ota']}",
+        "",
+        "* switch conductance in uS, from a copy of the switch at its own gate voltage",
+        "* The copy at zero drain-source voltage takes out the junction leakage.",
+        "bsg sense_g 0 v=v(xsw.gate)",
+        "bsd sense_d 0 v=v(vref)+1m",
+        "bss sense_s 0 v=v(vref)",
+        "vsense sense_d sense_dm 0",
+        "xsense sense_dm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "vzero sense_s sense_zm 0",
+        "xzero sense_zm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "bg conductance 0 v=max((i(vsense)-i(vzero))*1e9, 0)",
+        "",
+        "* switch channel noise, 4kT g(t) scaled to the .noise density of each switch",
+        f"vwm white_m 0 {sources['white_m']}",
+        f"vwp white_p 0 {sources['white_p']}",
+        f"bnm sum_m amp i=v(white_m)*{math.sqrt(4e-6 * BOLTZMANN * kelvin * scales[0]):.8g}*sqrt(abs(v(conductance)))",
+        f"bnp sum_p vref i=v(white_p)*{math.sqrt(4e-6 * BOLTZMANN * kelvin * scales[1]):.8g}*sqrt(abs(v(conductance)))",
+        "ism sum_m amp dc 0 ac 0",
+        "isp sum_p vref dc 0 ac 0",
+        "",
+        "* same geometry as C2, for the charge-to-output gain",
+        "vc2 c2_probe 0 dc 0 ac 0",
+        "xc2 c2_probe 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "",
+        "* summing-node charge probe, C1/(C1 + Cin) taken as 0.9",
+        f"erelease release 0 value={{v(sum_p) - v(sum_m) - {PROBE_SHARE}*(v(in_n) - v(in_p))}}",
+    ])
+
+
+def _head(header, netlist, electrode):
+    return [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            f".include {Path(electrode).resolve()}"]
+
+
+def noise_deck(header, netlist, electrode, temperature_c):
+    """Settle-mode operating point, .noise at the charge probe, the transfers of the injection points, and C2."""
+    quiet = {"reference": "dc 0 ac 0", "ota": "dc 0 ac 1", "white_m": "dc 0", "white_p": "dc 0"}
+    lines = ["* settle-mode noise of the release", *_head(header, netlist, electrode),
+             _body("{vdd}", "0", quiet, temperature_c + ZERO_CELSIUS), "",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "op",
+             "let vdd_v = v(vdd)",
+             "let g_settle_s = v(conductance)*1e-6",
+             "print vdd_v g_settle_s",
+             "set supply = \"$&vdd_v\"",
+             f"noise v(release) vnota {NOISE_SWEEP}",
+             "setplot noise1",
+             "wrdata settle_noise.txt all"]
+    transfers = (("vnota", "ota"), ("inref", "reference"), ("ism", "switch_m"), ("isp", "switch_p"))
+    previous = None
+    for source, name in transfers:
+        if previous:
+            lines.append(f"alter {previous} acmag=0")
+            lines.append(f"alter {source} acmag=1")
+        lines += [f"ac {AC_SWEEP}", f"wrdata transfer_{name}.txt v(release)"]
+        previous = source
+    lines += [f"alter {previous} acmag=0", "alter vc2 acmag=1", "ac lin 1 1meg 1meg",
+              "let c2_f = mag(i(vc2))/(2*pi*1e6)", "print c2_f",
+              "alter vc2 acmag=0", "alter vset dc=0", "alter vrec dc=$supply", "op",
+              "let out_recording_v = v(out)", "print out_recording_v",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transient_deck(header, netlist, electrode, temperature_c, scales, sources, save_all):
+    settle = f"pwl(0 {{vdd}} {T_RELEASE:.9g} {{vdd}} {T_RELEASE + EDGE:.9g} 0)"
+    record_at = T_RELEASE + T_RELEASING
+    record = f"pwl(0 0 {record_at:.9g} 0 {record_at + EDGE:.9g} {{vdd}})"
+    saved = "out vref xsw.gate conductance vdd" if save_all else "out vdd"
+    vectors = "v(out) v(vref) v(xsw.gate) v(conductance)" if save_all else "v(out)"
+    return "\n".join([
+        "* release transient", *_head(header, netlist, electrode),
+        _body(settle, record, sources, temperature_c + ZERO_CELSIUS, scales), "",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"save {saved}",
+        f"tran {SAMPLE_S:.6g} {T_END:.9g} 0 {SAMPLE_S:.6g}",
+        "let vdd_v = v(vdd)[0]",
+        "print vdd_v",
+        f"wrdata release.txt {vectors}",
+        ".endc", ".end", ""])
+
+
+# Runs
+
+def _run(folder, name, text, temperature_c, vdd):
+    start = time.monotonic()
+    log, problems = spice.run(folder, name, text, RUN_TIMEOUT_S, ReleaseError)
+    if problems:
+        raise ReleaseError(f"{name}.sp failed: {problems[0]}")
+
+    # Check the corner's temperature and supply
+    temperatures = [float(found) for found in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if not temperatures:
+        raise ReleaseError(f"{name}.sp ran no analysis")
+    if any(abs(temp - temperature_c) > 1e-6 for temp in temperatures):
+        raise ReleaseError(f"{name}.sp ran at {sorted(set(temperatures))} C, not {temperature_c:g} C")
+    supply = printed(log, "vdd_v", name)
+    if abs(supply - vdd) > 1e-6 * vdd:
+        raise ReleaseError(f"{name}.sp ran at {supply:.4g} V, not {vdd:g} V")
+    print(f"{name}.sp took {time.monotonic() - start:.1f} s", flush=True)
+    return log
+
+
+def printed(log, name, deck="the run"):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise ReleaseError(f"{deck} printed {len(found)} values of {name}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ReleaseError(f"{deck} printed {name} = {found[0]}") from None
+
+
+def _transfer(folder, name, freq):
+    sweep = read_wrdata(folder / f"transfer_{name}.txt")
+    if sweep.scale.shape != freq.shape or not np.allclose(sweep.scale, freq, rtol=1e-9):
+        raise MeasurementError(f"transfer_{name}.txt has other frequencies than the noise run")
+    return np.abs(sweep.vector("v(release)"))
+
+
+def settle_noise(folder):
+    """Group shares, the lumped densities and the switches' scale, from the settle-mode runs."""
+    folder = Path(folder)
+    sweep = read_wrdata(folder / "settle_noise.txt")
+    freq = sweep.scale
+    power, total = group_power(sweep)
+    band = (F_LOW, min(1e8, freq[-1]))
+    shares = band_share(freq, power, total, band)
+    frozen_mv = 3 * CHARGE_GAIN * integrate_noise(freq, np.sqrt(total), *band) * 1e3
+
+    # Lump each contributor at its injection point
+    densities = {}
+    for name, groups in LUMPED.items():
+        group_total = sum(power.get(group, np.zeros_like(freq)) for group in groups)
+        densities[name] = np.sqrt(group_total) / _transfer(folder, name, freq)
+    switch = {}
+    for side, device in (("m", "xsw.xsm."), ("p", "xsw.xsp.")):
+        names = [name for name in device_totals(sweep.vectors) if f".{device}" in "." + name.split(".", 2)[-1]]
+        if len(names) != 1:
+            raise MeasurementError(f"the noise file names {len(names)} devices {device}")
+        switch[side] = np.real(sweep.vector(names[0])) / _transfer(folder, f"switch_{side}", freq)
+    return freq, shares, frozen_mv, densities, switch
+
+
+def switch_scale(freq, current_density, conductance, temperature_k, band=CHECK_HZ):
+    """Ratio of a switch's .noise current power to 4kTg, its median over band."""
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if not np.any(inside) or not conductance > 0:
+        raise MeasurementError("no switch density in the check band, or no conductance")
+    return float(np.median(current_density[inside] ** 2 / (4 * BOLTZMANN * temperature_k * conductance)))
+
+
+def record_check(freq, density, record, sample_s=SAMPLE_S):
+    """Ratios of a record's rms to that of its density, over the whole band and from 10 kHz to 1 MHz."""
+    whole = float(np.std(record)) / integrate_noise(freq, density, F_LOW, F_HIGH)
+    bins, measured = record_density(record, sample_s)
+    band = (1e4, 1e6)
+    return whole, integrate_noise(bins[1:], measured[1:], *band) / integrate_noise(freq, density, *band)
+
+
+def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, seeds=SEEDS):
+    folder = Path(folder)
+    for path in (header, netlist, electrode):
+        if not Path(path).is_file():
+            raise ReleaseError(f"{path}: no such file")
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("transfer_*.txt"), *folder.glob("release*.txt"), folder / "settle_noise.txt"]:
+        stale.unlink(missing_ok=True)
+    kelvin = temperature_c + ZERO_CELSIUS
+    figures = {}
+
+    # Settle-mode noise and its breakdown
+    log = _run(folder, "settle_noise", noise_deck(header, netlist, electrode, temperature_c), temperature_c, vdd)
+    g_settle = printed(log, "g_settle_s")
+    c2 = printed(log, "c2_f")
+    out_recording = printed(log, "out_recording_v")
+    freq, shares, frozen_mv, densities, switch = settle_noise(folder)
+    print("settle-mode noise at the charge probe, 100 Hz to 100 MHz, share of power by group:")
+    for group, share in sorted(shares.items(), key=lambda item: -item[1]):
+        print(f"  {group:<18} {100 * share:6.2f} %")
+        figures[f"share_{group}_pct"] = 100 * share
+    figures["release_frozen_3sigma_mv"] = frozen_mv
+    scales = (switch_scale(freq, switch["m"], g_settle, kelvin), switch_scale(freq, switch["p"], g_settle, kelvin))
+    figures["switch_noise_scale"] = max(scales)
+    figures["c2_ff"] = c2 * 1e15
+
+    # Seeded records, checked against the densities they stand for
+    times = np.arange(int(round(T_END / SAMPLE_S)) + 2) * SAMPLE_S
+    flat = np.ones_like(freq)
+    records = {}
+    for seed in seeds:
+        shaped = {"reference": shaped_noise(freq, densities["reference"], (seed, 1)),
+                  "ota": shaped_noise(freq, densities["ota"], (seed, 2)),
+                  "white_m": shaped_noise(freq, flat, (seed, 3)),
+                  "white_p": shaped_noise(freq, flat, (seed, 4))}
+        records[seed] = shaped
+    checks = {name: record_check(freq, densities.get(name, flat), records[seeds[0]][name])
+              for name in records[seeds[0]]}
+    for name, (whole, band) in checks.items():
+        print(f"record {name} of seed {seeds[0]}: rms against its density {whole:.3f} in the whole band, "
+              f"{band:.3f} from 10 kHz to 1 MHz")
+        figures[f"record_ratio_{name}"] = whole
+    if any(abs(ratio - 1) > 0.1 for pair in checks.values() for ratio in pair):
+        raise ReleaseError("a seeded record misses its density by more than 10 %")
+
+    # Noiseless release
+    quiet = {name: "dc 0" for name in ("reference", "ota", "white_m", "white_p")}
+    run_folder = folder / "quiet"
+    _run(run_folder, "release", transient_deck(header, netlist, electrode, temperature_c, scales, quiet, True),
+         temperature_c, vdd)
+    sweep = read_wrdata(run_folder / "release.txt")
+    figures.update(release_checks(sweep, c2, out_recording))
+    quiet = (sweep.scale, np.real(sweep.vector("v(out)")))
+
+    # Seeded releases, window from the settle-mode operating point
+    errors = []
+    for seed in seeds:
+        sources = {}
+        for name, record in records[seed].items():
+            window = record[-times.size:]
+            sources[name] = pwl(times, window)
+        run_folder = folder / f"seed_{seed}"
+        _run(run_folder, "release", transient_deck(header, netlist, electrode, temperature_c, scales, sources, False),
+             temperature_c, vdd)
+        sweep = read_wrdata(run_folder / "release.txt")
+        error = output_error(sweep.scale, np.real(sweep.vector("v(out)")), *quiet, ERROR_WINDOW)
+        errors.append(error)
+        print(f"seed {seed}: output error {error * 1e3:+.3f} mV", flush=True)
+    figures["release_noise_mean_mv"] = float(np.mean(errors)) * 1e3
+    figures["release_noise_3sigma_mv"] = three_sigma(errors) * 1e3
+    figures["seeds"] = len(errors)
+    return figures
+
+
+def release_checks(sweep, c2, out_recording):
+    """Switch resistance against time, the noiseless step and vref's disturbance."""
+    t = sweep.scale
+    conductance = np.real(sweep.vector("v(conductance)")) * 1e-6
+    gate = np.real(sweep.vector("v(xsw.gate)"))
+    vref = np.real(sweep.vector("v(vref)"))
+    out = np.real(sweep.vector("v(out)"))
+    elapsed = t - T_RELEASE
+    tracking = (elapsed >= 1e-6) & (elapsed <= T_RELEASING)
+    if not np.any(tracking) or np.any(conductance[tracking] <= 0):
+        raise MeasurementError("no switch conductance while releasing")
+    resistance = 1 / conductance[tracking]
+    ratio = resistance * c2 / elapsed[tracking]
+    end = 1 / np.interp(T_RELEASE + T_RELEASING, t, conductance)
+    if np.interp(T_END, t, gate) > 0.1:
+        raise MeasurementError("the gate line is not pulled down after record rises")
+    before = np.interp(T_RELEASE, t, vref)
+    window = (t >= T_RELEASE) & (t <= T_END)
+    return {
+        "r_release_end_mohm": end / 1e6,
+        "rc2_over_t_max": float(np.max(ratio)),
+        "rc2_over_t_min": float(np.min(ratio)),
+        "release_step_mv": (np.interp(T_END, t, out) - out_recording) * 1e3,
+        "vref_disturbance_mv": float(np.max(np.abs(vref[window] - before))) * 1e3,
+    }
+
+
+# Command line
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ReleaseError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+    print("release_noise_3sigma_mv is an estimate: seeded sources sized from settle-mode .noise, "
+          f"{figures['seeds']:g} seeds, {F_LOW:g} Hz to {F_HIGH:.3g} Hz")
+    return 0
+
+
+def _signoff_mode(arguments):
+    vdd, temp = signoff_conditions(ReleaseError)
+    print(f"release noise at {os.environ.get('SIGNOFF_CORNER', '?')}: {vdd:g} V, {temp:g} C", flush=True)
+    return report(estimate(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                           vdd, temp, arguments.electrode, SEEDS[:arguments.seeds]))
+
+
+def _corner_mode(arguments):
+    from singlespike.model import kit_netlist
+    corner = resolve_corner(arguments.corner, ".")
+    folder = Path(arguments.out or f"build/release/{corner.name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(build_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text(kit_netlist("."))
+    print(f"release noise at {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C", flush=True)
+    return report(estimate(header, netlist, folder, corner.vdd, corner.temp, arguments.electrode,
+                           SEEDS[:arguments.seeds]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m singlespike.release",
+        description="Estimate the output error that noise leaves on the summing nodes when the settle switches "
+                    "release. With no --corner the corner comes from signoff's SIGNOFF_* variables.")
+    parser.add_argument("--corner", help="corner of the limits file (ss_hot) or a process (tt ss ff sf fs)")
+    parser.add_argument("--electrode", default=str(ELECTRODE), help=f"electrode model (default {ELECTRODE})")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), choices=range(2, len(SEEDS) + 1), metavar="N",
+                        help=f"seeds to run, 2 to {len(SEEDS)} (default {len(SEEDS)})")
+    parser.add_argument("--out", help="run folder (default build/release/CORNER)")
+    arguments = parser.parse_args(argv)
+    try:
+        return _corner_mode(arguments) if arguments.corner else _signoff_mode(arguments)
+    except (ReleaseError, MeasurementError, TrimError, OSError) as error:
+        print(f"release: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
