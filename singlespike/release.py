@@ -472,13 +472,14 @@ def release_checks(sweep, c2, out_recording):
     end = 1 / np.interp(T_RELEASE + T_RELEASING, t, conductance)
     if np.interp(T_END, t, gate) > 0.1:
         raise MeasurementError("the gate line is not pulled down after record rises")
-    before = np.interp(T_RELEASE, t, vref)
+    before = np.interp(T_RELEASE - 0.5e-6, t, vref)
     window = (t >= T_RELEASE) & (t <= T_END)
     return {
         "r_release_end_mohm": end / 1e6,
         "rc2_over_t_max": float(np.max(ratio)),
         "rc2_over_t_min": float(np.min(ratio)),
         "release_step_mv": (np.interp(T_END, t, out) - out_recording) * 1e3,
+        "release_out_peak_mv": float(np.max(np.abs(out[window] - out_recording))) * 1e3,
         "vref_disturbance_mv": float(np.max(np.abs(vref[window] - before))) * 1e3,
     }
 

@@ -1,0 +1,219 @@
+"""Release noise tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from singlespike import release
+from singlespike.measure import BOLTZMANN, MeasurementError, Sweep, integrate_noise
+from singlespike.release import ReleaseError
+
+FREQ = np.logspace(1, 8, 141)
+
+
+def noise_sweep(densities, total=None):
+    vectors = dict(densities)
+    power = sum(np.asarray(value) ** 2 for value in densities.values())
+    vectors["onoise_spectrum"] = np.sqrt(power) if total is None else total
+    return Sweep("frequency", FREQ, vectors)
+
+
+# Device groups
+
+def test_device_totals_leave_out_inner_generators():
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt",
+             "onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt.id",
+             "onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf",
+             "onoise_r.xref.xr_fixed.x0.rbody",
+             "onoise_r.xref.xr_fixed.x0.rbody_thermal",
+             "onoise_r.xref.xr_fixed.x0.rbody_1overf"]
+    assert release.device_totals(names) == ["onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt",
+                                            "onoise_r.xref.xr_fixed.x0.rbody"]
+
+
+@pytest.mark.parametrize("device, group", [
+    ("onoise.m.xref.xn_unit.msky130_fd_pr__nfet_01v8", "reference"),
+    ("onoise_r.xref.xr_fixed.x0.rbody", "reference"),
+    ("onoise.m.xps.xmd.msky130_fd_pr__nfet_01v8", "reference"),
+    ("onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt", "ota_pair"),
+    ("onoise.m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt", "ota_pair"),
+    ("onoise.m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt", "ota_loads"),
+    ("onoise.m.xota.xm12.msky130_fd_pr__pfet_01v8", "ota_other"),
+    ("onoise.m.xota.xm14.msky130_fd_pr__nfet_01v8", "ota_other"),
+    ("onoise.m.xsw.xsm.msky130_fd_pr__nfet_01v8_lvt", "switches"),
+    ("onoise.m.xsw.xrep.msky130_fd_pr__nfet_01v8_lvt", "rest"),
+    ("onoise.m.xfb.xrpm2.msky130_fd_pr__pfet_01v8_lvt", "pseudo_resistors"),
+    ("onoise_r.xep.rs", "rest"),
+    ("onoise.m.xbuf.xmf.msky130_fd_pr__pfet_01v8_lvt", "rest"),
+])
+def test_groups(device, group):
+    assert release.group_of(device) == group
+
+
+def test_group_shares_of_known_densities():
+    pair = np.full_like(FREQ, 3e-9)
+    reference = np.full_like(FREQ, 4e-9)
+    sweep = noise_sweep({"onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt": pair,
+                         "onoise.m.xref.xn_unit.msky130_fd_pr__nfet_01v8": reference})
+    power, total = release.group_power(sweep)
+    shares = release.band_share(FREQ, power, total, (100, 1e8))
+    print(shares)
+    assert shares["ota_pair"] == pytest.approx(9 / 25, rel=1e-6)
+    assert shares["reference"] == pytest.approx(16 / 25, rel=1e-6)
+
+
+def test_contributions_that_miss_the_total_fail():
+    density = np.full_like(FREQ, 3e-9)
+    sweep = noise_sweep({"onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt": density}, total=2 * density)
+    with pytest.raises(MeasurementError, match="add up"):
+        release.group_power(sweep)
+
+
+def test_noise_file_without_devices_fails():
+    with pytest.raises(MeasurementError, match="no device"):
+        release.group_power(Sweep("frequency", FREQ, {"onoise_spectrum": np.ones_like(FREQ)}))
+
+
+# Seeded noise
+
+def test_flat_record_has_the_band_rms():
+    record = release.shaped_noise(FREQ, np.full_like(FREQ, 1e-6), 3)
+    expected = 1e-6 * math.sqrt(release.F_HIGH - release.F_LOW)
+    print(f"rms {record.std():.4g} against {expected:.4g}")
+    assert record.std() == pytest.approx(expected, rel=0.02)
+
+
+def test_record_follows_a_sloped_density():
+    density = 1e-7 * np.sqrt(1e3 / FREQ)
+    record = release.shaped_noise(FREQ, density, 5)
+    whole, band = release.record_check(FREQ, density, record)
+    bins, measured = release.record_density(record)
+    at = np.searchsorted(bins, [2e4, 2e5])
+    expected = 1e-7 * np.sqrt(1e3 / bins[at])
+    print(whole, band, measured[at] / expected)
+    assert whole == pytest.approx(1, abs=0.05)
+    assert band == pytest.approx(1, abs=0.05)
+    assert measured[at[0]] / measured[at[1]] == pytest.approx(math.sqrt(10), rel=0.25)
+
+
+def test_records_scale_with_density_and_repeat_by_seed():
+    density = np.full_like(FREQ, 1e-8)
+    first = release.shaped_noise(FREQ, density, (7, 1))
+    assert np.array_equal(first, release.shaped_noise(FREQ, density, (7, 1)))
+    assert np.allclose(release.shaped_noise(FREQ, 2 * density, (7, 1)), 2 * first)
+    other = release.shaped_noise(FREQ, density, (8, 1))
+    assert abs(np.corrcoef(first, other)[0, 1]) < 0.05
+
+
+@pytest.mark.parametrize("freq, density", [
+    (np.logspace(3, 8, 101), np.ones(101)),
+    (FREQ, -np.ones_like(FREQ)),
+    (FREQ, np.full_like(FREQ, np.nan)),
+    (FREQ, np.ones(10)),
+])
+def test_bad_densities_fail(freq, density):
+    with pytest.raises(MeasurementError):
+        release.shaped_noise(freq, density, 1)
+
+
+def test_pwl_round_trip():
+    times = np.arange(40) * 50e-9
+    values = np.sin(np.arange(40))
+    text = release.pwl(times, values)
+    numbers = [float(word) for word in text[4:-1].replace("+", " ").split()]
+    assert np.allclose(numbers[0::2], times, rtol=1e-5)
+    assert np.allclose(numbers[1::2], values, atol=1e-5)
+
+
+# Output error
+
+def test_output_error_of_a_known_step():
+    t = np.linspace(0, 90e-6, 901)
+    quiet = np.full_like(t, 0.9)
+    noisy = quiet + np.where(t > 80e-6, 1.5e-3, 0.0)
+    error = release.output_error(t, noisy, t, quiet, (85e-6, 86e-6))
+    assert error == pytest.approx(1.5e-3, rel=1e-9)
+    assert release.output_error(t, quiet, t, noisy, (85e-6, 86e-6)) == pytest.approx(-1.5e-3, rel=1e-9)
+    assert release.output_error(t, noisy, t, quiet, (70e-6, 79e-6)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_output_error_outside_the_record_fails():
+    t = np.linspace(0, 50e-6, 501)
+    with pytest.raises(MeasurementError, match="outside"):
+        release.output_error(t, np.zeros_like(t), t, np.zeros_like(t), (85e-6, 86e-6))
+
+
+def test_output_error_of_a_garbled_record_fails():
+    t = np.linspace(0, 90e-6, 901)
+    out = np.zeros_like(t)
+    out[5] = np.nan
+    with pytest.raises(MeasurementError):
+        release.output_error(t, out, t, np.zeros_like(t), (85e-6, 86e-6))
+    with pytest.raises(MeasurementError):
+        release.output_error(t, out[:-1], t, np.zeros_like(t), (85e-6, 86e-6))
+
+
+def test_three_sigma():
+    assert release.three_sigma([1e-3, -1e-3, 1e-3, -1e-3]) == pytest.approx(3e-3)
+    assert release.three_sigma([2e-3, 0.0]) == pytest.approx(3 * math.sqrt(2e-6))
+    with pytest.raises(MeasurementError):
+        release.three_sigma([1e-3])
+    with pytest.raises(MeasurementError):
+        release.three_sigma([1e-3, math.inf])
+
+
+# Release checks
+
+def release_sweep(gate_after=0.0, c2=200e-15, factor=1.0):
+    t = np.linspace(0, release.T_END, 2001)
+    elapsed = np.maximum(t - release.T_RELEASE, 1e-9)
+    conductance_us = np.where(t > release.T_RELEASE, c2 / (factor * elapsed), 1e-3) * 1e6
+    gate = np.where(t > release.T_RELEASE + release.T_RELEASING + 0.5e-6, gate_after, 1.0)
+    vref = np.full_like(t, 0.6)
+    vref[(t > release.T_RELEASE) & (t < release.T_RELEASE + 1e-6)] += 2e-3
+    out = np.full_like(t, 0.9003)
+    return Sweep("time", t, {"v(out)": out, "v(vref)": vref, "v(xsw.gate)": gate, "v(conductance)": conductance_us})
+
+
+def test_release_checks_of_a_tracked_switch():
+    figures = release.release_checks(release_sweep(factor=0.8), 200e-15, 0.9)
+    print(figures)
+    assert figures["rc2_over_t_max"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["r_release_end_mohm"] == pytest.approx(0.8 * release.T_RELEASING / 200e-15 / 1e6, rel=1e-3)
+    assert figures["release_step_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["release_out_peak_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["vref_disturbance_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_release_checks_need_the_pull_down():
+    with pytest.raises(MeasurementError, match="pulled down"):
+        release.release_checks(release_sweep(gate_after=0.9), 200e-15, 0.9)
+
+
+def test_switch_scale_of_a_known_density():
+    conductance = 1e-6
+    density = np.full_like(FREQ, math.sqrt(2 * 4 * BOLTZMANN * 300.0 * conductance))
+    assert release.switch_scale(FREQ, density, conductance, 300.0) == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        release.switch_scale(FREQ, density, 0.0, 300.0)
+
+
+# Logs
+
+def test_printed_value_is_read_once():
+    assert release.printed("c2_f = 2.06e-13\n", "c2_f") == pytest.approx(2.06e-13)
+    with pytest.raises(ReleaseError):
+        release.printed("nothing here\n", "c2_f")
+    with pytest.raises(ReleaseError):
+        release.printed("c2_f = 1\nc2_f = 2\n", "c2_f")
+    with pytest.raises(ReleaseError):
+        release.printed("c2_f = garbled\n", "c2_f")
+
+
+def test_band_integral_matches_the_record_check():
+    density = np.full_like(FREQ, 5e-9)
+    record = release.shaped_noise(FREQ, density, 11)
+    expected = integrate_noise(FREQ, density, release.F_LOW, release.F_HIGH)
+    assert record.std() == pytest.approx(expected, rel=0.02)
