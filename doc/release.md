@@ -39,7 +39,7 @@ The bench first runs settle-mode .noise at the summing-node charge probe and pri
 - the whole OTA as a noise voltage in series with its non-inverting input,
 - each settle switch as a noise current of 4kT g(t) across it, where g(t) comes from a copy of the switch at the gate line's voltage, scaled to the switch's own .noise density in settle mode.
 
-The seeded records are shaped in frequency from these densities between 100 Hz and 2 MHz, and the bench prints the ratio of each record's rms to its density (it fails beyond 10 %). Each of the 20 seeds runs a transient from the settle-mode operating point: 20 us of settling, the 64 us release, then record. The error is the output's mean difference from the noiseless run over the last microsecond, with the sources still running, and the figure is three times its rms. Slow noise frozen on the summing nodes is cancelled by the same noise carrying on, so the output is compared rather than the frozen charge. The figure also holds the ordinary recording noise at the output over that microsecond, which makes it somewhat pessimistic.
+The seeded records are numpy's, shaped in frequency from these densities between 100 Hz and 2 MHz, so the decks set no ngspice seed and a mismatch sample keeps signoff's own draw. Every deck holds the same devices in the same order. The bench prints the ratio of each record's rms to its density (it fails beyond 10 %). Each of the 20 seeds runs a transient from the settle-mode operating point: 20 us of settling, the 64 us release, then record. The error is the output's mean difference from the noiseless run over the last microsecond, with the sources still running, and the figure is three times its rms. Slow noise frozen on the summing nodes is cancelled by the same noise carrying on, so the output is compared rather than the frozen charge. The figure also holds the ordinary recording noise at the output over that microsecond, which makes it somewhat pessimistic.
 
 The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 1 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance.
 
@@ -56,7 +56,7 @@ Schematic, from `signoff sim signoff/singlespike.toml release --corner CORNER` a
 | tt | 265 | 0.85 to 1.00 | -0.08 | 1.56 | 2.43 | 60.8 |
 | ss_cold | 347 | 1.27 to 1.41 | -0.23 | 1.19 | 2.70 | 62.5 |
 | ss_hot | 264 | 0.94 to 1.05 | -0.11 | 1.36 | 2.52 | 63.9 |
-| ff_cold | | | | | | 57.7 |
-| ff_hot | | | | | | 58.9 |
+| ff_cold | 256 | 0.69 to 0.76 | +0.02 | 1.92 | 2.29 | 57.7 |
+| ff_hot | 212 | 0.58 to 0.65 | +0.03 | 2.14 | 2.59 | 58.9 |
 
-vref's disturbance is a dip of a few nanoseconds as settle falls, and it is back within 0.1 mV after 100 ns. Opening the switches at once would freeze 11.5 to 13.6 mV three sigma (the .noise estimate of the same probe), so the tracked release gains about a factor of five.
+vref's disturbance is a dip of a few nanoseconds as settle falls, and it is back within 0.1 mV after 100 ns. During the release the output stays within 0.7 mV of its recording level with no ringing. Opening the switches at once would freeze 11.5 to 15.5 mV three sigma (the .noise estimate of the same probe), so the tracked release gains a factor of about five.
