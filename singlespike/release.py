@@ -47,7 +47,8 @@ CHECK_HZ = (1e3, 1e6)
 
 # Device groups of the breakdown, by instance path
 GROUPS = (
-    ("reference", ("xref.", "xps.")),
+    ("reference", ("xref.",)),
+    ("pseudo_bias", ("xps.",)),
     ("ota_pair", ("xota.xm1.", "xota.xm2.")),
     ("ota_loads", ("xota.xm5.", "xota.xm6.")),
     ("ota_other", ("xota.",)),
@@ -57,7 +58,7 @@ GROUPS = (
 REST = "rest"
 
 # Contributors that the transient carries, each lumped at one injection point
-LUMPED = {"reference": ("reference",), "ota": ("ota_pair", "ota_loads", "ota_other")}
+LUMPED = {"reference": ("reference", "pseudo_bias"), "ota": ("ota_pair", "ota_loads", "ota_other")}
 
 
 class ReleaseError(RuntimeError):

@@ -36,7 +36,7 @@ def test_device_totals_leave_out_inner_generators():
 @pytest.mark.parametrize("device, group", [
     ("onoise.m.xref.xn_unit.msky130_fd_pr__nfet_01v8", "reference"),
     ("onoise_r.xref.xr_fixed.x0.rbody", "reference"),
-    ("onoise.m.xps.xmd.msky130_fd_pr__nfet_01v8", "reference"),
+    ("onoise.m.xps.xmd.msky130_fd_pr__nfet_01v8", "pseudo_bias"),
     ("onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt", "ota_pair"),
     ("onoise.m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt", "ota_pair"),
     ("onoise.m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt", "ota_loads"),
@@ -217,3 +217,30 @@ def test_band_integral_matches_the_record_check():
     record = release.shaped_noise(FREQ, density, 11)
     expected = integrate_noise(FREQ, density, release.F_LOW, release.F_HIGH)
     assert record.std() == pytest.approx(expected, rel=0.02)
+
+
+# Missing and garbled inputs
+
+def test_missing_noise_files_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        release.settle_noise(tmp_path)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    (tmp_path / "settle_noise.txt").write_text(
+        " frequency onoise_spectrum onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt\n"
+        " 1.0e+01 3.0e-09 3.0e-09\n 1.1e+01 3.0e-0x 3.0e-09\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        release.settle_noise(tmp_path)
+
+
+def test_estimate_without_its_files_fails(tmp_path):
+    with pytest.raises(ReleaseError, match="no such file"):
+        release.estimate(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27.0)
+
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert release.main([]) == 1
+    assert "not set" in capsys.readouterr().err

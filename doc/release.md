@@ -53,7 +53,7 @@ Schematic, from `signoff sim signoff/singlespike.toml release --corner CORNER` a
 
 | corner | R at 64 us (MOhm) | R C2 / t | output step (mV) | vref disturbance (mV) | release noise, 3 sigma (mV) | release phase margin (deg) |
 |---|---|---|---|---|---|---|
-| tt | 265 | 0.85 to 1.00 | -0.08 | 1.56 | 2.43 | 60.8 |
+| tt | 265 | 0.85 to 1.00 | -0.09 | 1.57 | 2.31 | 60.8 |
 | ss_cold | 347 | 1.27 to 1.41 | -0.23 | 1.19 | 2.70 | 62.5 |
 | ss_hot | 264 | 0.94 to 1.05 | -0.11 | 1.36 | 2.52 | 63.9 |
 | ff_cold | 256 | 0.69 to 0.76 | +0.02 | 1.92 | 2.29 | 57.7 |
