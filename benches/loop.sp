@@ -119,6 +119,7 @@ set gate_v = $supply
 set worst = 180
 set r_low = 1e30
 set r_high = 0
+set r_start = 0
 set points = 0
 set sweeping = 1
 while $sweeping
@@ -126,7 +127,10 @@ while $sweeping
   op
   let r_now = 1m/(i(vsense) - i(vzero))
   set r_switch = "$&r_now"
-  set pm_held = 180
+  if $r_start eq 0
+    set r_start = $r_switch
+  end
+  set pm_held = "not counted"
   if $r_switch ge 1e4
     alter vinj acmag=1
     alter iinj acmag=0
@@ -142,12 +146,12 @@ while $sweeping
     let t_deg = 180/pi*cph(t)
     meas ac phase_held find t_deg when t_db=0 fall=last
     let pm_now = 180 + phase_held
-    set pm_held = "$&pm_now"
+    set pm_held = "$&pm_now deg"
     alter iinj acmag=0
     let count = $points + 1
     set points = "$&count"
-    if $pm_held lt $worst
-      set worst = $pm_held
+    if pm_now lt $worst
+      set worst = "$&pm_now"
     end
     if $r_switch lt $r_low
       set r_low = $r_switch
@@ -156,7 +160,7 @@ while $sweeping
       set r_high = $r_switch
     end
   end
-  echo "release sweep: gate $gate_v V, switch $r_switch Ohm, margin $pm_held deg"
+  echo "release sweep: gate $gate_v V, switch $r_switch Ohm, margin $pm_held"
   if $r_switch gt 1e9
     set sweeping = 0
   end
@@ -166,10 +170,17 @@ while $sweeping
     set sweeping = 0
   end
 end
-let pm_release_deg = $worst
+
+* report the worst margin only from a sweep that spans 10 kOhm to 1 GOhm
 let r_release_low_ohm = $r_low
 let r_release_high_ohm = $r_high
 let release_points = $points
 print r_release_low_ohm r_release_high_ohm release_points
-print pm_release_deg
+let covered = ($r_start lt 1e4) & ($r_high gt 1e9)
+if covered
+  let pm_release_deg = $worst
+  print pm_release_deg
+else
+  echo "no release margin: the switch ran from $r_start Ohm at vdd to $r_high Ohm, short of 10 kOhm to 1 GOhm"
+end
 .endc
