@@ -9,7 +9,7 @@ xsp sum_p gate vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.1
 * control inverters
 xsip settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives three gates
 xsin settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-xinp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives four gates
+xinp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives three gates
 xinn bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
 * gate line held at vdd while settling
@@ -19,18 +19,18 @@ xup2 gate bias_en_b up vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0
 * gate line capacitance, returned to the local vref copy
 * The bottom plate sits on vloc, so the replica's discharge current circulates through
 * C_g and only the gates' own few fF of charge reach vloc.
-xcg gate vloc sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 308 fF, with the gates near 1.6 C2; the replica's effective n near 0.6 then gives R C2 near the time since release
+xcg gate vloc sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 308 fF, with the gates near 1.6 C2; gives 212 to 347 MOhm after 64 us and R C2 within 0.6 to 1.4 times the time since release at the five corners
 
 * tracking replica
 xrep gate gate rep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same device and body as xsm and xsp, so its current follows the switch at every corner
-xrsw rep settle_b vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open while settling, where the replica would take about 55 uA from the pull-up
+xrsw rep settle_b vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open while settling, where the replica would short the pull-up
 
 * local copy of vref, sampled while settling
 xcloc vloc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, so the gates' charge moves vloc by a few mV
-xsample vref settle vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens on settle before settle_b closes xrsw, so no replica current reaches vref
+xsample vref settle vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens on settle before settle_b closes xrsw, so no replica current reaches vref; 0.5 um holds vloc through the release at ff_hot
 
 * hard pull-down of the gate line
-xdn_off gate bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once in power-down or an aborted wake, with no bias needed
+xdn_off gate bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once in power-down or an aborted wake, with no bias needed; 0.5 um keeps its leakage off the line at ff_hot
 xdn_rec gate record dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ends the release when record rises
 xdn_set dn settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in series, so record never fights the pull-up
 
