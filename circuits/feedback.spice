@@ -20,7 +20,7 @@ xrpp3 rp2 vgps vref vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.1
 
 * load that sets the upper corner
 xcl load vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF puts f_H near 12 kHz with the pair's gm
-xrl out load vss sky130_fd_pr__res_high_po_0p35 l=1100 $ 1 MOhm puts a zero near 65 kHz, which holds the settle loop's margin while the switches release; it lowers f_H by about 15 %, to 11.0 kHz at tt and 9.5 kHz at ss_cold
+xrl out load vss sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 MOhm at tt puts a zero near 60 kHz, which holds the settle loop's margin while the switches release; it lowers f_H by about 15 %, to 11.0 kHz at tt and 9.5 kHz at ss_cold
 
 * estimated bottom-plate and wire loads
 cbpm in_p vss 40f $ C1's metal3 bottom plate, 1050 um2 at about 0.012 fF/um2 plus its edge, rounded up

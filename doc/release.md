@@ -45,7 +45,7 @@ The noiseless run also prints the release checks: the switch resistance at the e
 
 ## Loop bench
 
-The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie from a bench source to the switches' own gate line, stepping it 10 mV down from vdd until the switch passes 1 GOhm. Every point from 10 kOhm up is counted, and `pm_release_deg` is the worst phase margin. A 1 MOhm poly resistor in series with the 2.45 pF load puts a zero near 65 kHz, which holds that margin above 45 degrees where it fell to 34 degrees near 6 MOhm without it. It lowers f_H at tt from 12.9 to 11.0 kHz.
+The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie from a bench source to the switches' own gate line, stepping it 10 mV down from vdd until the switch passes 1 GOhm. Every point from 10 kOhm up is counted, and `pm_release_deg` is the worst phase margin. A 1.1 MOhm poly resistor in series with the 2.45 pF load puts a zero near 60 kHz, which holds that margin above 45 degrees where it fell to 34 degrees near 6 MOhm without it. It lowers f_H at tt from 12.9 to 11.0 kHz.
 
 ## Results
 
