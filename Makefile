@@ -8,7 +8,7 @@ BENCHES := ac noise trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells sequencer-check sim corners mc trim model flow test check clean
+.PHONY: all tables size sizes-check rtl cells sequencer-check sim corners mc trim model flow test check clean
 
 all: rtl cells
 
@@ -68,7 +68,13 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl cells test
+# Fail when the committed sizes differ from what the tables give
+sizes-check:
+	$(MAKE) --no-print-directory tables
+	$(MAKE) --no-print-directory size
+	@git diff --exit-code circuits/sizes.spice || { echo "circuits/sizes.spice differs from what make size writes: run make tables size and commit circuits/sizes.spice"; exit 1; }
+
+check: sizes-check rtl cells test
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

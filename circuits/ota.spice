@@ -13,7 +13,7 @@ xm3 x1 vcn n1 vss sky130_fd_pr__nfet_01v8 w={ota_ncas_w} l={ota_ncas_l} ad={0.29
 xm4 out vcn n2 vss sky130_fd_pr__nfet_01v8 w={ota_ncas_w} l={ota_ncas_l} ad={0.29*ota_ncas_w} as={0.29*ota_ncas_w} pd={2*(ota_ncas_w+0.29)} ps={2*(ota_ncas_w+0.29)} $ matched to xm3
 
 * pmos load, strong inversion
-xm5 p1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ota_load_w} l={ota_load_l} ad={0.29*ota_load_w} as={0.29*ota_load_w} pd={2*(ota_load_w+0.29)} ps={2*(ota_load_w+0.29)} $ gm/ID 4.6, so gm5/gm1 near 0.18 and its noise stays small
+xm5 p1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ota_load_w} l={ota_load_l} ad={0.29*ota_load_w} as={0.29*ota_load_w} pd={2*(ota_load_w+0.29)} ps={2*(ota_load_w+0.29)} $ gm/ID 4.6 keeps gm5/gm1 near 0.19; 18 um length holds its flicker near 5 % of the pair's noise power
 xm6 p2 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ota_load_w} l={ota_load_l} ad={0.29*ota_load_w} as={0.29*ota_load_w} pd={2*(ota_load_w+0.29)} ps={2*(ota_load_w+0.29)} $ matched to xm5
 
 * pmos cascodes

@@ -28,6 +28,12 @@ UNIT_F = 200e-15
 
 # The pair's flicker power in band may be at most this share of its thermal power.
 FLICKER_SHARE = 0.15
+
+# The loads' flicker, referred to the input, may be at most this share of the pair's in-band power.
+LOAD_FLICKER_SHARE = 0.05
+LOAD_GM_ID = 4.6
+PAIR_GM_ID = 24.0
+PAIR_LENGTH = 6.0
 BAND_HZ = (100.0, 7000.0)
 CHARGE = 1.602176634e-19
 
@@ -50,7 +56,6 @@ class Rule:
 # gm/ID rules, one a device group
 RULES = (
     Rule("ota_ncas", "nfet_01v8", PAIR_A, 22.0, 1.0, 0.5, "nmos cascode, weak inversion for 0.1 V of vdsat"),
-    Rule("ota_load", "pfet_01v8_lvt", PAIR_A, 4.6, 6.0, 0.05, "pmos load, strong inversion keeps gm5/gm1 near 0.18"),
     Rule("ota_pcas", "pfet_01v8_lvt", PAIR_A, 16.0, 1.0, 0.5, "pmos cascode, moderate inversion"),
     Rule("buffer_follower", "pfet_01v8_lvt", BUFFER_A, 20.0, 0.5, 0.5, "follower, gm near 8 uS for a pole above 1 MHz"),
 )
@@ -60,7 +65,7 @@ def round_up(value, step):
     return step * math.ceil(value / step - 1e-9)
 
 
-def pair_width(table, length=6.0, gm_id=24.0):
+def pair_width(table, length=PAIR_LENGTH, gm_id=PAIR_GM_ID):
     """Width of one pair device whose in-band flicker power is FLICKER_SHARE of its thermal power.
 
     Thermal density in weak inversion is 2 q I / gm^2 per device. Flicker density is the
@@ -71,6 +76,33 @@ def pair_width(table, length=6.0, gm_id=24.0):
     flicker_area = table.flicker(gm_id, length) * 100.0 * math.log(BAND_HZ[1] / BAND_HZ[0])
     area = flicker_area / (FLICKER_SHARE * thermal)
     return round_up(area / length, 10.0)
+
+
+def pair_power(table, width, length=PAIR_LENGTH, gm_id=PAIR_GM_ID):
+    """In-band input-referred noise power of the pair, both devices, thermal and flicker."""
+    gm = gm_id * PAIR_A
+    thermal = 2 * CHARGE * PAIR_A / gm**2 * (BAND_HZ[1] - BAND_HZ[0])
+    flicker = table.flicker(gm_id, length) / (width * length) * 100.0 * math.log(BAND_HZ[1] / BAND_HZ[0])
+    return 2 * (thermal + flicker)
+
+
+def load_flicker(table, width, length, gm_id=LOAD_GM_ID):
+    """In-band flicker power of both loads, referred to the input through (gm_load/gm_pair)^2."""
+    density = table.flicker(gm_id, length) / (width * length) * 100.0 * math.log(BAND_HZ[1] / BAND_HZ[0])
+    return 2 * density * (gm_id / PAIR_GM_ID) ** 2
+
+
+def load_size(table, pair_power_v2, step=0.05):
+    """Shortest table length, at least the pair's, whose loads meet LOAD_FLICKER_SHARE, and its width."""
+    for length in table.lengths:
+        if length < PAIR_LENGTH:
+            continue
+        width = round_up(table.width(PAIR_A, LOAD_GM_ID, length), step)
+        share = load_flicker(table, width, length) / pair_power_v2
+        print(f"size: ota_load: L {length:g} um, W {width:g} um: load flicker {share:.1%} of the pair's power")
+        if share <= LOAD_FLICKER_SHARE:
+            return width, float(length)
+    raise SizeError(f"no load length up to {table.lengths[-1]:g} um holds its flicker to {LOAD_FLICKER_SHARE:.0%}")
 
 
 def sizes(folder, corner="tt"):
@@ -84,7 +116,12 @@ def sizes(folder, corner="tt"):
     values = {}
     print(f"size: pair from flicker, {FLICKER_SHARE:.0%} of thermal power in {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz")
     values["ota_pair_w"] = pair_width(table("nfet_01v8_lvt"))
-    values["ota_pair_l"] = 6.0
+    values["ota_pair_l"] = PAIR_LENGTH
+
+    # Loads long enough that their flicker stays small
+    pair = pair_power(table("nfet_01v8_lvt"), values["ota_pair_w"])
+    values["ota_load_w"], values["ota_load_l"] = load_size(table("pfet_01v8_lvt"), pair)
+
     for rule in RULES:
         width = round_up(table(rule.device).width(rule.current, rule.gm_id, rule.length), rule.step)
         print(f"size: {rule.name}: {rule.device} at {rule.current * 1e6:g} uA, gm/ID {rule.gm_id:g}, L {rule.length:g} um: W {width:g} um")

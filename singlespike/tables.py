@@ -16,8 +16,8 @@ from singlespike.measure import MeasurementError, read_wrdata
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 CORNERS = ("tt", "ss", "ff")
 
-# pfet_01v8_lvt has no bin below 0.35 um, so every device starts at 0.5 um
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0)
+# pfet_01v8_lvt has no bin below 0.35 um nor above 20 um, so every device spans 0.5 to 20 um
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0, 18.0, 20.0)
 
 WIDTH_UM = 10.0
 DIFFUSION_UM = 0.29
