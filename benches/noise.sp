@@ -49,12 +49,27 @@ noise v(out) vsig dec 20 10 100k
 setplot noise3
 wrdata noise_amp.txt inoise_spectrum
 
+* share of the loads and their cascodes in the amplifier's own output noise
+noise v(out) vsig dec 20 100 7k 1
+setplot noise6
+let total_v2 = onoise_total^2
+let load_v2 = onoise_total.m.xfix.xdut.xch.xota.xm5.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xfix.xdut.xch.xota.xm6.msky130_fd_pr__pfet_01v8_lvt^2
+let cascode_v2 = onoise_total.m.xfix.xdut.xch.xota.xm7.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xfix.xdut.xch.xota.xm8.msky130_fd_pr__pfet_01v8_lvt^2
+let load_share_pct = 100*(load_v2 + cascode_v2)/total_v2
+let gm_load_ratio = @m.xfix.xdut.xch.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xfix.xdut.xch.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+print load_share_pct gm_load_ratio
+
+* vref noise, which reaches the output at a gain of one
+noise v(xfix.xdut.vref) vsig dec 20 10 100k
+setplot noise7
+wrdata vref_noise.txt onoise_spectrum
+
 * charge noise frozen when the settle switches open
 * Devices are silent in a transient, so the wake-up bench cannot see this. The estimate
 * integrates the settle-mode noise of the summing nodes' charge to 100 MHz.
 alterparam settle_on=1
 reset
 noise v(release) vsig dec 20 10 100meg
-setplot noise5
+setplot noise9
 wrdata release_noise.txt onoise_spectrum
 .endc

@@ -245,7 +245,7 @@ def _noise(arguments):
     freq, density = _density(arguments)
     f_low, f_high = arguments.band
     v_rms = integrate_noise(freq, density, f_low, f_high)
-    print(f"vn_uvrms = {v_rms * 1e6:.6g}")
+    print(f"{arguments.name} = {v_rms * 1e6:.6g}")
     if arguments.supply_current is not None:
         temperature_k = arguments.temperature + ZERO_CELSIUS
         print(f"nef = {nef(v_rms, arguments.supply_current, temperature_k, f_high - f_low):.6g}")
@@ -280,6 +280,7 @@ def main(argv=None):
     noise.add_argument("file")
     noise.add_argument("--band", type=float, nargs=2, required=True, metavar=("F_LOW", "F_HIGH"))
     noise.add_argument("--vector", help="density vector (default: the first)")
+    noise.add_argument("--name", default="vn_uvrms", help="name of the printed figure (default vn_uvrms)")
     noise.add_argument("--supply-current", type=float, help="amplifier supply current in A, for NEF")
     noise.add_argument("--temperature", type=float, default=27.0, help="temperature in C for NEF (default 27)")
     noise.set_defaults(run=_noise)

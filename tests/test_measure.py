@@ -194,6 +194,16 @@ def test_noise_command(tmp_path, capsys):
     assert float(printed["nef"]) == pytest.approx(measure.nef(density * math.sqrt(6900), 2.2e-6, 300.15, 6900), rel=0.005)
 
 
+def test_noise_command_named_figure(tmp_path, capsys):
+    run_deck("wrdata_resistor_noise.sp", tmp_path)
+    path = str(tmp_path / "resistor_noise.txt")
+    assert measure.main(["noise", path, "--band", "100", "7000", "--name", "vref_uvrms"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert "vn_uvrms" not in printed
+    density = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3)
+    assert float(printed["vref_uvrms"]) == pytest.approx(density * math.sqrt(6900) * 1e6, rel=0.005)
+
+
 def test_bad_files_fail(tmp_path, capsys):
     run_deck("wrdata_bandpass.sp", tmp_path)
     good = (tmp_path / "bandpass_ac.txt").read_text()
