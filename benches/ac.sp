@@ -31,6 +31,10 @@ save out xfix.xdut.vref xfix.xdut.vwell xfix.xdut.vgps xfix.xdut.xch.amp
 op
 print v(out) v(xfix.xdut.vref) v(xfix.xdut.vwell) v(xfix.xdut.vgps) v(xfix.xdut.xch.amp)
 
+* operating point of every device, for the saturation margins
+set altshow
+show m : id vds vdsat > margins.txt
+
 * noise steering: the loads' gm against the pair's
 let gm_pair_s = @m.xfix.xdut.xch.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm_load_s = @m.xfix.xdut.xch.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]

@@ -2,19 +2,18 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from singlespike import spice
+from singlespike.headroom import MARGIN_V, HeadroomError, margins, read_show
 from singlespike.tables import TableError, load
 from singlespike.trim import TrimError, build_header, resolve_corner
 
 CIRCUITS = Path("circuits")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 HEADROOM_CORNERS = ("ss_cold", "ss_hot")
-MARGIN_V = 0.05
 RUN_TIMEOUT_S = 600
 
 # Channel operating point
@@ -143,31 +142,11 @@ def write(values, path):
     print(f"size: wrote {path}")
 
 
-def _devices(path):
-    """The MOS devices of a subcircuit file: (name, model)."""
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[0][0] in "xX" and re.match(r"sky130_fd_pr__[np]fet_", words[5]):
-            found.append((words[0], words[5]))
-    return found
-
-
-PLACES = {
-    "reference": "xdut.xref", "pseudo_bias": "xdut.xps", "ota": "xdut.xch.xota",
-    "switches": "xdut.xch.xsw", "buffer": "xdut.xch.xbuf",
-}
-
-
 def headroom_deck(corner):
     import os
     kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
     if not kit.is_file():
         raise SizeError(f"{kit}: no such file")
-    probes = []
-    for cell, place in PLACES.items():
-        for name, model in _devices(CIRCUITS / f"{cell}.spice"):
-            probes.append(f"@m.{place}.{name}.m{model}")
     lines = [
         "* headroom at " + corner.name,
         build_header(corner),
@@ -182,38 +161,29 @@ def headroom_deck(corner):
         "xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36",
         ".control",
         "set num_threads=1",
+        "set altshow",
         "op",
+        "show m : id vds vdsat > margins.txt",
+        ".endc",
+        ".end",
+        "",
     ]
-    for probe in probes:
-        lines.append(f"print {probe}[id] {probe}[vds] {probe}[vdsat]")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), probes
-
-
-# Devices that work in triode by intent: switches, clamps, trim shorts and the logic inverters.
-TRIODE = re.compile(r"\.(xs[mp]|xj[np]|xin[pn]|xms\d|xmpass|xmoff|xn_short\d|xn_vref_short\d|xn_hold_\w+|xp_hold_\w+|"
-                    r"xp_invert|xn_invert|xn_arm|xp_disarm|xn_inject)\.")
+    return "\n".join(lines)
 
 
 def headroom(corner_name, folder):
     corner = resolve_corner(corner_name)
-    text, probes = headroom_deck(corner)
-    log, problems = spice.run(folder, f"headroom_{corner.name}", text, RUN_TIMEOUT_S, SizeError)
+    listing = Path(folder) / "margins.txt"
+    listing.unlink(missing_ok=True)
+    log, problems = spice.run(folder, f"headroom_{corner.name}", headroom_deck(corner), RUN_TIMEOUT_S, SizeError)
     if problems:
         raise SizeError(f"ngspice failed at {corner.name}: {problems[0]}")
-    values = dict((name.lower(), float(value)) for name, value in re.findall(r"(?m)^(@\S+)\s*=\s*(\S+)", log))
-    margins = []
-    for probe in probes:
-        key = probe.lower()
-        try:
-            current, vds, vdsat = (values[f"{key}[{part}]"] for part in ("id", "vds", "vdsat"))
-        except KeyError:
-            raise SizeError(f"ngspice printed no operating point for {probe}") from None
-        if abs(current) < 1e-9 or TRIODE.search(key):
-            continue
-        margins.append((abs(vds) - abs(vdsat), probe))
-    margins.sort()
-    return margins
+    if not listing.is_file():
+        raise SizeError(f"ngspice wrote no operating point at {corner.name}")
+    try:
+        return margins(read_show(listing.read_text()), "xdut.")
+    except HeadroomError as error:
+        raise SizeError(f"{corner.name}: {error}") from None
 
 
 def main(argv=None):

@@ -1,0 +1,93 @@
+"""Saturation margins from an operating point."""
+
+import argparse
+import re
+import sys
+
+MARGIN_V = 0.05
+CURRENT_FLOOR_A = 1e-9
+
+# Devices that work in triode by intent: switches, clamps, trim shorts, logic inverters
+# and pseudo-resistors, with their replicas.
+TRIODE = re.compile(r"\.(xs[mp]|xj[np]|xin[pn]|xms\d|xmpass|xmoff|xn_short\d|xn_vref_short\d|xn_hold_\w+|xp_hold_\w+|"
+                    r"xp_invert|xn_invert|xn_arm|xp_disarm|xn_inject|xrp[mp]\d|xmr\d)\.")
+
+DEVICE = re.compile(r"^(m\.\S+):\s*$")
+VALUE = re.compile(r"^\s+(id|vds|vdsat)\s+(\S+)\s*$")
+
+
+class HeadroomError(ValueError):
+    pass
+
+
+def read_show(text):
+    """Devices of an ngspice 'show m : id vds vdsat' listing with altshow set: {name: (id, vds, vdsat)}."""
+    devices, name, values = {}, None, {}
+
+    def close():
+        if name is None:
+            return
+        missing = [key for key in ("id", "vds", "vdsat") if key not in values]
+        if missing:
+            raise HeadroomError(f"{name} has no {', '.join(missing)}")
+        devices[name] = (values["id"], values["vds"], values["vdsat"])
+
+    for line in text.splitlines():
+        device = DEVICE.match(line)
+        if device:
+            close()
+            name, values = device.group(1).lower(), {}
+            continue
+        value = VALUE.match(line)
+        if value and name is not None:
+            try:
+                values[value.group(1)] = float(value.group(2))
+            except ValueError:
+                raise HeadroomError(f"{name}: {value.group(1)} reads {value.group(2)!r}") from None
+    close()
+    if not devices:
+        raise HeadroomError("no MOS device in the listing")
+    return devices
+
+
+def margins(devices, scope=""):
+    """(margin in V, name) of every biased device under scope, smallest first.
+
+    ngspice reports vds and vdsat of a PMOS already turned to positive values, so a device
+    with its drain and source the wrong way round gets a negative margin here.
+    """
+    found = []
+    for name, (current, vds, vdsat) in devices.items():
+        if scope not in name or abs(current) < CURRENT_FLOOR_A or TRIODE.search(name):
+            continue
+        found.append((vds - vdsat, name))
+    if not found:
+        raise HeadroomError(f"no biased device under {scope!r}")
+    found.sort()
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m singlespike.headroom", description=__doc__)
+    parser.add_argument("listing", help="output of 'show m : id vds vdsat' with altshow set")
+    parser.add_argument("--scope", default="xdut.", help="only devices whose name holds this (default xdut.)")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.listing) as stream:
+            found = margins(read_show(stream.read()), arguments.scope)
+    except (HeadroomError, OSError) as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print the tight ones, then the figure
+    print(f"read {arguments.listing}: {len(found)} biased devices")
+    for margin, name in found[:3]:
+        print(f"  {margin * 1e3:7.1f} mV beyond saturation at {name}")
+    smallest, name = found[0]
+    print(f"smallest saturation margin at {name}")
+    print(f"sat_margin_mv = {smallest * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+"""Saturation margin tests."""
+
+from pathlib import Path
+
+import pytest
+
+from singlespike import headroom
+from singlespike.headroom import HeadroomError, margins, read_show
+
+CASES = Path(__file__).parent / "cases"
+
+
+def listing():
+    return (CASES / "show_margins.txt").read_text()
+
+
+def test_known_margins_in_order():
+    found = margins(read_show(listing()), "xdut.")
+    names = [name.split(".")[-2] for _, name in found]
+
+    # A reversed PMOS is negative; the switch, the 14 pA diode and the kit buffer are left out
+    assert names == ["xmf", "xm5", "xm1"]
+    assert found[0][0] == pytest.approx(-0.1469876)
+    assert found[1][0] == pytest.approx(0.07)
+    assert found[2][0] == pytest.approx(0.2)
+
+
+def test_smallest_follows_the_values_not_the_order():
+    text = listing()
+    blocks = text.split("m.xfix.")[1:]
+    reordered = "".join("m.xfix." + block for block in reversed(blocks))
+    assert margins(read_show(reordered), "xdut.") == margins(read_show(text), "xdut.")
+
+    # Swap which device is tight
+    swapped = text.replace("0.450000", "0.900000").replace("0.250000", "0.060000")
+    found = margins(read_show(swapped), "xdut.")
+    assert found[1][1].endswith("xm1.msky130_fd_pr__nfet_01v8_lvt")
+    assert found[1][0] == pytest.approx(0.01)
+
+
+def test_command_prints_the_figure(tmp_path, capsys):
+    path = tmp_path / "margins.txt"
+    path.write_text(listing().replace("-0.100000", "0.900000"))
+    assert headroom.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sat_margin_mv"]) == pytest.approx(70.0)
+
+
+@pytest.mark.parametrize("change", [
+    ("      vdsat              0.3800000\n", ""),
+    ("0.450000", "0.45O000"),
+    (listing(), ""),
+    (listing(), "Error: no such device\n"),
+])
+def test_garbled_listing_fails(tmp_path, capsys, change):
+    path = tmp_path / "margins.txt"
+    path.write_text(listing().replace(*change))
+    assert headroom.main([str(path)]) == 1
+    assert "headroom: error" in capsys.readouterr().err
+
+
+def test_missing_listing_fails(tmp_path, capsys):
+    assert headroom.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_no_biased_device_fails():
+    with pytest.raises(HeadroomError):
+        margins(read_show(listing()), "xnothing.")
