@@ -21,10 +21,14 @@ xtrim0 trim0_in 0 0 vdd_cells vdd_cells ib_trim0 sky130_fd_sc_hd__buf_2 $ kit bu
 xref vdd 0 bias_en ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference
 
 * Load with the next stages
+* The OTA follows vref with its output on its inverting input, as in settle mode.
 viota iota iota_load 0 $ ammeter for the reference current
-xiota_load iota_load iota_load 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OTA tail mirror diode, long and narrow like the tail
-xips_load ips ips 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pseudo_bias input diode, 20 nA in weak inversion
-xibuf_load ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer current-source diode
+xota vdd 0 vref amp amp iota_load ota
+xps vdd 0 bias_en ips fl_trim3 0 0 0 vref vwell vgps pseudo_bias
+xbuf vdd 0 amp out ibuf buffer
+rtrim3 vdd_cells trim3_in 1k $ source impedance of the trim pad
+xtrim3 trim3_in 0 0 vdd_cells vdd_cells fl_trim3 sky130_fd_sc_hd__buf_2 $ kit buffer, code 1000
+xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ ADC sampling capacitor, 1 pF
 
 * Guide the enabled operating point to the started core
 .nodeset v(xref.kick)=0 v(xref.nbias)={0.5*enabled} v(xref.pbias)={(vdd-0.9)*enabled}
