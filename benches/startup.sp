@@ -18,7 +18,7 @@ xtrim1 trim1_in 0 0 vdd_cells vdd_cells ib_trim1 sky130_fd_sc_hd__buf_2 $ kit bu
 rtrim0 trim0_in 0 1k $ source impedance of the trim pad
 xtrim0 trim0_in 0 0 vdd_cells vdd_cells ib_trim0 sky130_fd_sc_hd__buf_2 $ kit buffer
 
-xref vdd 0 bias_en ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference
+xref vdd 0 bias_en 0 0 ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference
 
 * Load with the next stages
 * The OTA follows vref with its output on its inverting input, as in settle mode.

@@ -404,7 +404,7 @@ def blocks_deck(header, netlist, vdd):
         *(f"xb{pin} {pin}_in 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2" for pin in ("en", "set", "rec", "i2", "i1", "i0", "f3", "f2", "f1", "f0")),
         "",
         "* reference and pseudo-resistor bias",
-        "xref vdd 0 en i2 i1 i0 iota ibuf ips vref vwell reference",
+        "xref vdd 0 en set rec i2 i1 i0 iota ibuf ips vref vwell reference",
         "xps vdd 0 en ips f3 f2 f1 f0 vref vwell vgps pseudo_bias",
         "",
         "* OTA, inputs on vref and output fed back at DC only",
