@@ -1,4 +1,4 @@
-* singlespike common-mode rejection
+* singlespike common-mode rejection body
 
 .include fixture.spice
 
@@ -23,19 +23,3 @@ vf1 f1 0 {fl_b1*vdd}
 vf0 f0 0 {fl_b0*vdd}
 
 xfix vdd 0 vdrv tis_p tis_n out en set rec i2 i1 i0 f3 f2 f1 f0 fixture
-
-.control
-set num_threads=1
-save out
-
-* differential, then common mode at the tissue
-op
-ac lin 1 1k 1k
-let a_dm = mag(v(out))
-alter vsn acmag=1
-ac lin 1 1k 1k
-let a_cm = mag(v(out))
-let cmrr_db = db(ac1.a_dm/a_cm)
-let gain_dm_db = db(ac1.a_dm)
-print gain_dm_db cmrr_db
-.endc

@@ -227,7 +227,7 @@ def _phase_loop(phase, vdd, temp):
     ]
 
 
-def search_deck(header, netlist, template, vdd, temp):
+def search_deck(header, netlist, template, vdd, temp, held=True):
     lines = [
         "* fl_trim search",
         f".include {Path(header).resolve()}",
@@ -246,7 +246,8 @@ def search_deck(header, netlist, template, vdd, temp):
         "* Every reset restores the header's .temp, so the temperature is set again after it.",
     ]
     lines += _phase_loop("trim", TRIM_VDD, TRIM_TEMP)
-    lines += _phase_loop("held", vdd, temp)
+    if held:
+        lines += _phase_loop("held", vdd, temp)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -277,7 +278,7 @@ class SearchResult:
     problems: list
 
 
-def run_search(header, netlist, template, folder, vdd, temp, timeout=RUN_TIMEOUT_S):
+def run_search(header, netlist, template, folder, vdd, temp, timeout=RUN_TIMEOUT_S, held=True):
     folder = Path(folder)
     for path in (header, netlist, template):
         if not Path(path).is_file():
@@ -290,10 +291,10 @@ def run_search(header, netlist, template, folder, vdd, temp, timeout=RUN_TIMEOUT
         stale.unlink()
 
     # Run ngspice once for every code and condition
-    print(f"{2 * len(CODES)} AC sweeps in one ngspice run", flush=True)
-    log, errors = spice.run(folder, "trim", search_deck(header, netlist, template, vdd, temp), timeout, TrimError)
+    conditions = {"trim": (TRIM_VDD, TRIM_TEMP), "held": (vdd, temp)} if held else {"trim": (TRIM_VDD, TRIM_TEMP)}
+    print(f"{len(conditions) * len(CODES)} AC sweeps in one ngspice run", flush=True)
+    log, errors = spice.run(folder, "trim", search_deck(header, netlist, template, vdd, temp, held), timeout, TrimError)
     problems = [f"ngspice: {line}" for line in errors[:5]]
-    conditions = {"trim": (TRIM_VDD, TRIM_TEMP), "held": (vdd, temp)}
     expected = {(phase, code): condition[1] for phase, condition in conditions.items() for code in CODES}
     problems += _check_temperatures(log, expected)
 
@@ -311,7 +312,15 @@ def run_search(header, netlist, template, folder, vdd, temp, timeout=RUN_TIMEOUT
                 fl[phase][code] = low_corner(sweep.scale, sweep.vector("v(out)"))
             except MeasurementError as error:
                 problems.append(f"{phase} code {code}: {error}")
-    return SearchResult(fl["trim"], fl["held"], problems)
+    return SearchResult(fl["trim"], fl.get("held", {}), problems)
+
+
+def trimmed_code(header, netlist, template, folder, timeout=RUN_TIMEOUT_S):
+    """The code that the production trim picks at 27 C and 1.8 V, with the search's own rule."""
+    result = run_search(header, netlist, template, folder, TRIM_VDD, TRIM_TEMP, timeout, held=False)
+    if result.problems:
+        raise TrimError(f"trim search failed: {result.problems[0]}")
+    return pick_code(result.fl_trim)
 
 
 def report(result, corner_vdd, corner_temp):

@@ -1,0 +1,56 @@
+"""CMRR command tests."""
+
+import math
+
+import pytest
+
+from singlespike import cmrr, trim
+from singlespike.cmrr import CmrrError
+
+
+def log_of(results):
+    return "\n".join(["Circuit: cmrr"] + [f"cmrr_result {code} {dm} {cm}" for code, dm, cm in results] + [""])
+
+
+def test_known_cmrr():
+    gains = cmrr.read_results(log_of([(8, "100", "0.01"), (5, "98.0", "3.1e-2")]), [5, 8])
+    assert cmrr.cmrr_db(gains[8]) == pytest.approx(80.0)
+    assert cmrr.cmrr_db(gains[5]) == pytest.approx(20 * math.log10(98.0 / 0.031))
+
+
+def test_worse_code_in_both_orders():
+    assert cmrr.worst({8: 75.0, 5: 71.0}) == (5, 71.0)
+    assert cmrr.worst({5: 75.0, 8: 71.0}) == (8, 71.0)
+
+
+@pytest.mark.parametrize("results, codes", [
+    ([(8, "100", "0.01")], [5, 8]),
+    ([(8, "100", "nan"), (5, "100", "0.01")], [5, 8]),
+    ([(8, "100", "0"), (5, "100", "0.01")], [5, 8]),
+    ([(8, "100", "-0.01")], [8]),
+    ([], [8]),
+])
+def test_missing_or_garbled_results_fail(results, codes):
+    with pytest.raises(CmrrError):
+        cmrr.read_results(log_of(results), codes)
+
+
+def test_deck_steps_every_code(tmp_path):
+    deck = cmrr.cmrr_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "cmrr.sp", [5, 8])
+    assert deck.count("ac lin 1 1k 1k") == 4
+    assert deck.index("alterparam fl_b2 = 1") < deck.index('echo "cmrr_result 5')
+    assert deck.index('echo "cmrr_result 5') < deck.index("alterparam fl_b3 = 1") < deck.index('echo "cmrr_result 8')
+
+
+def test_search_without_held_phase(tmp_path):
+    deck = trim.search_deck(tmp_path / "h", tmp_path / "n", tmp_path / "t", 1.62, 70, held=False)
+    assert "trim_point trim" in deck and "trim_point held" not in deck
+    both = trim.search_deck(tmp_path / "h", tmp_path / "n", tmp_path / "t", 1.62, 70)
+    assert "trim_point held" in both
+
+
+def test_command_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert cmrr.main([]) == 1
+    assert "cmrr: error" in capsys.readouterr().err
