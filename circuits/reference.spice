@@ -144,7 +144,7 @@ xp_charge_sink sink_gate precharge_n nsink nsink sky130_fd_pr__pfet_01v8_lvt w=4
 * The settle switch hangs the non-inverting summing node, about 21 pF, on vref at every
 * wake-up. The follower sources that charge at once and its 100 nA sink pulls it back,
 * where the bare replica would take hundreds of microseconds.
-xp_follow_supply follow_drain enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the follower off in power-down in place of a clamp on its gate
+xp_follow_supply follow_drain enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the follower off in power-down in place of a clamp on its gate; 1 um length because the gate stays charged and leakage through the switch flows on into the vref clamp
 xn_follow1 follow_drain follow_gate vref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two of xn_lift at twice its current, so the follower drops its gate-source voltage exactly
 xn_follow2 follow_drain follow_gate vref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second half of the follower
 xn_sink1 vref sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, two make the follower's 100 nA
