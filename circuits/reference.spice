@@ -105,8 +105,9 @@ xn_sink_diode1 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.
 xn_sink_diode2 nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of two
 
 * Filter the follower's gate and the sink gates
-* Neither filtered node carries a clamp. Any device with a voltage across it leaks
-* picoamperes into tens of gigaohms and moves vref by tens of millivolts.
+* Neither filtered node carries a clamp, because a device with a voltage across it would
+* leak picoamperes through the pseudo-resistor and move vref by tens of millivolts. Every
+* junction on a filtered node lies in a well held at the filter's own voltage.
 xp_filter_gate1 vcopy filter_gate_mid filter_gate_mid vcopy sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor of standard threshold, 10 um long so its corner stays low at ff_hot
 xp_filter_gate2 follow_gate filter_gate_mid filter_gate_mid vcopy sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half, back to back
 xc_filter_gate follow_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
