@@ -102,7 +102,8 @@ def run(header, netlist, template, trim_template, folder, timeout, fixed_code=No
         print(f"trim_code = {code}")
         print(f"cmrr_default_db = {figures[trim.DEFAULT_CODE]:.6g}")
         print(f"cmrr_trimmed_db = {figures[code]:.6g}")
-    print(f"gain_dm_db = {20 * math.log10(gains[codes[0]][0]):.6g}")
+    shown = trim.DEFAULT_CODE if fixed_code is None else fixed_code
+    print(f"gain_dm_db = {20 * math.log10(gains[shown][0]):.6g}")
     worse_code, worse = worst(figures)
     print(f"worse code {worse_code}")
     print(f"cmrr_db = {worse:.6g}")
