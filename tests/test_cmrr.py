@@ -1,11 +1,21 @@
 """CMRR command tests."""
 
 import math
+import os
+import shutil
+from pathlib import Path
 
 import pytest
 
 from singlespike import cmrr, trim
 from singlespike.cmrr import CmrrError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
 def log_of(results):
@@ -54,3 +64,22 @@ def test_command_without_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert cmrr.main([]) == 1
     assert "cmrr: error" in capsys.readouterr().err
+
+
+def test_stand_in_end_to_end(tmp_path, capsys):
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("ngspice or PDK_ROOT is missing")
+    header = tmp_path / "header.spice"
+    header.write_text(trim.build_header(trim.resolve_corner("ss_hot", ROOT)))
+    print("trim search and CMRR on the stand-ins at ss_hot")
+    cmrr.run(header, CASES / "trim_stand_in_cells.spice", CASES / "cmrr_stand_in.sp", CASES / "trim_stand_in.sp",
+             tmp_path, 120)
+    printed = figures(capsys.readouterr().out)
+
+    # The common-mode leak is 0.01 (1 + code) against a differential gain of 100
+    code = int(printed["trim_code"])
+    assert code != trim.DEFAULT_CODE
+    assert printed["cmrr_default_db"] == pytest.approx(20 * math.log10(100 / 0.09), abs=0.01)
+    assert printed["cmrr_trimmed_db"] == pytest.approx(20 * math.log10(100 / (0.01 * (1 + code))), abs=0.01)
+    assert printed["cmrr_db"] == pytest.approx(min(printed["cmrr_default_db"], printed["cmrr_trimmed_db"]))
+    assert printed["gain_dm_db"] == pytest.approx(40.0, abs=0.01)
