@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/singlespike.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := ac noise trim loop cmrr supply startup wakeup function model
+BENCHES := ac noise vref trim loop cmrr supply startup wakeup function model
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
