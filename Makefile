@@ -4,11 +4,11 @@ PYTHON ?= python3
 CONFIG := signoff/singlespike.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := ac noise trim loop cmrr supply startup wakeup function model release
+BENCHES := ac noise trim loop cmrr supply startup wakeup function model release vref
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: all tables size rtl cells layout layout-picture sequencer-check sim corners mc crossings trim wake-cases model flow test check clean
+.PHONY: all tables size rtl cells layout layout-picture sequencer-check sim corners mc crossings sizes-check trim wake-cases model flow test check clean
 
 all: rtl cells
 
@@ -92,7 +92,13 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl cells layout test
+# Fail when the committed sizes differ from what the tables give
+sizes-check:
+	$(MAKE) --no-print-directory tables
+	$(MAKE) --no-print-directory size
+	@git diff --exit-code circuits/sizes.spice || { echo "circuits/sizes.spice differs from what make size writes: run make tables size and commit circuits/sizes.spice"; exit 1; }
+
+check: sizes-check rtl cells layout test
 	signoff run signoff/ota.toml
 	signoff run signoff/feedback.toml
 	signoff run $(CONFIG)

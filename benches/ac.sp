@@ -30,6 +30,11 @@ set wr_vecnames
 save out xfix.xdut.vref xfix.xdut.vwell xfix.xdut.vgps xfix.xdut.xch.amp
 op
 print v(out) v(xfix.xdut.vref) v(xfix.xdut.vwell) v(xfix.xdut.vgps) v(xfix.xdut.xch.amp)
+
+* operating point of every device, for the saturation margins
+set altshow
+show m : id vds vdsat > margins.txt
+
 ac dec 20 1 1meg
 wrdata ac.txt v(out)
 .endc
