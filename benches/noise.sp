@@ -56,15 +56,14 @@ noise v(out) vsig dec 20 10 100k
 setplot noise3
 wrdata noise_amp.txt inoise_spectrum
 
-* share of the loads and their cascodes in the amplifier's own output noise
+* noise of every device in band, for the loads' share
+* The drawn OTA's devices carry the extractor's names, so the parts are picked by model.
 noise v(out) vsig dec 20 100 7k 1
-setplot noise6
-let total_v2 = onoise_total^2
-let load_v2 = onoise_total.m.xfix.xdut.xch.xota.xm5.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xfix.xdut.xch.xota.xm6.msky130_fd_pr__pfet_01v8_lvt^2
-let cascode_v2 = onoise_total.m.xfix.xdut.xch.xota.xm7.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xfix.xdut.xch.xota.xm8.msky130_fd_pr__pfet_01v8_lvt^2
-let load_share_pct = 100*(load_v2 + cascode_v2)/total_v2
-let gm_load_ratio = @m.xfix.xdut.xch.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xfix.xdut.xch.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-print load_share_pct gm_load_ratio
+print all > noise_parts.txt
+
+* gm of every device, for the noise steering
+set altshow
+show m : id gm l > steering.txt
 
 * vref noise, which reaches the output at a gain of one
 noise v(xfix.xdut.vref) vsig dec 20 10 100k

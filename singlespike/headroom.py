@@ -14,24 +14,24 @@ TRIODE = re.compile(r"\.(xs[mp]|xj[np]|xin[pn]|xms\d|xmpass|xmoff|xn_short\d|xn_
                     r"xp_charge_gate|xp_charge_sink|xp_filter_\w+|xrp[mp]\d|xmr\d)\.")
 
 DEVICE = re.compile(r"^(m\.\S+):\s*$")
-VALUE = re.compile(r"^\s+(id|vds|vdsat)\s+(\S+)\s*$")
+VALUE = re.compile(r"^\s+(\w+)\s+(\S+)\s*$")
 
 
 class HeadroomError(ValueError):
     pass
 
 
-def read_show(text):
-    """Devices of an ngspice 'show m : id vds vdsat' listing with altshow set: {name: (id, vds, vdsat)}."""
+def read_show(text, keys=("id", "vds", "vdsat")):
+    """Devices of an ngspice 'show m : KEYS' listing with altshow set: {name: (values in the order of keys)}."""
     devices, name, values = {}, None, {}
 
     def close():
         if name is None:
             return
-        missing = [key for key in ("id", "vds", "vdsat") if key not in values]
+        missing = [key for key in keys if key not in values]
         if missing:
             raise HeadroomError(f"{name} has no {', '.join(missing)}")
-        devices[name] = (values["id"], values["vds"], values["vdsat"])
+        devices[name] = tuple(values[key] for key in keys)
 
     for line in text.splitlines():
         device = DEVICE.match(line)
@@ -40,7 +40,7 @@ def read_show(text):
             name, values = device.group(1).lower(), {}
             continue
         value = VALUE.match(line)
-        if value and name is not None:
+        if value and name is not None and value.group(1) in keys:
             try:
                 values[value.group(1)] = float(value.group(2))
             except ValueError:
