@@ -54,14 +54,15 @@ def read_show(text, keys=("id", "vds", "vdsat")):
 def margins(devices, scope=""):
     """(margin in V, name) of every biased device under scope, smallest first.
 
-    ngspice reports vds and vdsat of a PMOS already turned to positive values, so a device
-    with its drain and source the wrong way round gets a negative margin here.
+    ngspice reports vds and vdsat of a PMOS already turned to positive values. The margin
+    takes the size of vds, because an extracted netlist names drain and source in no fixed
+    order and a device listed the other way round reports a negative vds.
     """
     found = []
     for name, (current, vds, vdsat) in devices.items():
         if scope not in name or abs(current) < CURRENT_FLOOR_A or TRIODE.search(name):
             continue
-        found.append((vds - vdsat, name))
+        found.append((abs(vds) - vdsat, name))
     if not found:
         raise HeadroomError(f"no biased device under {scope!r}")
     found.sort()

@@ -18,9 +18,10 @@ def test_known_margins_in_order():
     found = margins(read_show(listing()), "xdut.")
     names = [name.split(".")[-2] for _, name in found]
 
-    # A reversed PMOS is negative; the switch, the 14 pA diode and the kit buffer are left out
+    # A PMOS listed the other way round counts its size of vds; the switch, the 14 pA diode
+    # and the kit buffer are left out
     assert names == ["xmf", "xm5", "xm1"]
-    assert found[0][0] == pytest.approx(-0.1469876)
+    assert found[0][0] == pytest.approx(0.0530124)
     assert found[1][0] == pytest.approx(0.07)
     assert found[2][0] == pytest.approx(0.2)
 
@@ -34,8 +35,8 @@ def test_smallest_follows_the_values_not_the_order():
     # Swap which device is tight
     swapped = text.replace("0.450000", "0.900000").replace("0.250000", "0.060000")
     found = margins(read_show(swapped), "xdut.")
-    assert found[1][1].endswith("xm1.msky130_fd_pr__nfet_01v8_lvt")
-    assert found[1][0] == pytest.approx(0.01)
+    assert found[0][1].endswith("xm1.msky130_fd_pr__nfet_01v8_lvt")
+    assert found[0][0] == pytest.approx(0.01)
 
 
 def test_command_prints_the_figure(tmp_path, capsys):
