@@ -212,7 +212,7 @@ def _body(settle, record, sources, kelvin, scales=(1.0, 1.0)):
             ("i0", "ib_trim0"), ("f3", "fl_trim3"), ("f2", "fl_trim2"), ("f1", "fl_trim1"), ("f0", "fl_trim0"))),
         "",
         "* blocks of the macro",
-        "xref vdd 0 bias_en ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference",
+        "xref vdd 0 bias_en settle record ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference",
         "xps vdd 0 bias_en ips fl_trim3 fl_trim2 fl_trim1 fl_trim0 vref vwell vgps pseudo_bias",
         "xota vdd 0 ota_p sum_m amp iota ota",
         "xfb 0 in_p in_n sum_m sum_p amp vref vgps vwell feedback",
