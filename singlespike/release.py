@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from singlespike import spice
+from singlespike.steering import LOAD_MODEL, PAIR_MODEL
 from singlespike.measure import BOLTZMANN, ZERO_CELSIUS, MeasurementError, integrate_noise, read_wrdata
 from singlespike.trim import TrimError, build_header, resolve_corner, signoff_conditions
 
@@ -49,16 +50,22 @@ CHECK_HZ = (1e3, 1e6)
 GROUPS = (
     ("reference", ("xref.",)),
     ("pseudo_bias", ("xps.",)),
-    ("ota_pair", ("xota.xm1.", "xota.xm2.")),
-    ("ota_loads", ("xota.xm5.", "xota.xm6.")),
-    ("ota_other", ("xota.",)),
     ("switches", ("xsw.xsm.", "xsw.xsp.")),
-    ("pseudo_resistors", ("xfb.xrp",)),
 )
 REST = "rest"
 
+# Drawn blocks grouped by model, because their devices carry the extractor's names
+# (x0, x1, ...). The OTA's pmos cascodes share the loads' model, so they count with the
+# loads, and the feedback's only pfet_01v8_lvt are the pseudo-resistors.
+OTA_OTHER = "ota_other"
+DRAWN = {
+    "xota.": ({"m" + PAIR_MODEL: "ota_pair", "m" + LOAD_MODEL: "ota_loads"}, OTA_OTHER),
+    "xfb.": ({"m" + LOAD_MODEL: "pseudo_resistors"}, REST),
+}
+
 # Contributors that the transient carries, each lumped at one injection point
-LUMPED = {"reference": ("reference", "pseudo_bias"), "ota": ("ota_pair", "ota_loads", "ota_other")}
+OTA_GROUPS = ("ota_pair", "ota_loads", OTA_OTHER)
+REFERENCE_GROUPS = ("reference", "pseudo_bias")
 
 
 class ReleaseError(RuntimeError):
@@ -81,6 +88,9 @@ def device_totals(names):
 def group_of(device):
     path = device.split(".", 2)[-1] if device.startswith("onoise.") else device.split(".", 1)[-1]
     path = "." + path
+    for scope, (models, other) in DRAWN.items():
+        if path.startswith("." + scope):
+            return models.get(path.rsplit(".", 1)[-1], other)
     for group, prefixes in GROUPS:
         if any(f".{prefix}" in path for prefix in prefixes):
             return group
@@ -224,6 +234,9 @@ def _body(settle, record, sources, kelvin, scales=(1.0, 1.0)):
         f"inref 0 vref {sources['reference']}",
         f"vnota ota_p sum_p {sources['ota']}",
         "",
+        "* reference noise that the vref filters sample when their precharge opens",
+        f"incopy 0 xref.vcopy {sources['copy']}",
+        "",
         "* switch conductance in uS, from a copy of the switch at its own gate voltage",
         "* The copy at zero drain-source voltage takes out the junction leakage.",
         "bsg sense_g 0 v=v(xsw.gate)",
@@ -258,8 +271,8 @@ def _head(header, netlist, electrode):
 
 
 def noise_deck(header, netlist, electrode, temperature_c):
-    """Settle-mode operating point, .noise at the charge probe, the transfers of the injection points, and C2."""
-    quiet = {"reference": "dc 0 ac 0", "ota": "dc 0 ac 1", "white_m": "dc 0", "white_p": "dc 0"}
+    """Settle-mode noise at the charge probe and at vref, the record-mode noise at vref, and their transfers."""
+    quiet = {"reference": "dc 0 ac 0", "ota": "dc 0 ac 1", "copy": "dc 0 ac 0", "white_m": "dc 0", "white_p": "dc 0"}
     lines = ["* settle-mode noise of the release", *_head(header, netlist, electrode),
              _body("{vdd}", "0", quiet, temperature_c + ZERO_CELSIUS), "",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -267,23 +280,36 @@ def noise_deck(header, netlist, electrode, temperature_c):
              "let vdd_v = v(vdd)",
              "let g_settle_s = v(conductance)*1e-6",
              "print vdd_v g_settle_s",
-             "set supply = \"$&vdd_v\"",
-             f"noise v(release) vnota {NOISE_SWEEP}",
-             "setplot noise1",
-             "wrdata settle_noise.txt all"]
-    transfers = (("vnota", "ota"), ("inref", "reference"), ("ism", "switch_m"), ("isp", "switch_p"))
-    previous = None
-    for source, name in transfers:
-        if previous:
-            lines.append(f"alter {previous} acmag=0")
-            lines.append(f"alter {source} acmag=1")
-        lines += [f"ac {AC_SWEEP}", f"wrdata transfer_{name}.txt v(release)"]
-        previous = source
-    lines += [f"alter {previous} acmag=0", "alter vc2 acmag=1", "ac lin 1 1meg 1meg",
-              "let c2_f = mag(i(vc2))/(2*pi*1e6)", "print c2_f",
-              "alter vc2 acmag=0", "alter vset dc=0", "alter vrec dc=$supply", "op",
-              "let out_recording_v = v(out)", "print out_recording_v",
-              ".endc", ".end", ""]
+             "set supply = \"$&vdd_v\""]
+
+    # Run each .noise with vnota as its input, then ac with one source at a time
+    # Clear the plots first, because ngspice numbers a later noise plot past the ac plots.
+    def noise(output, name):
+        return ["destroy all", "alter vnota acmag=1", f"noise {output} vnota {NOISE_SWEEP}", "setplot noise1",
+                f"wrdata {name}.txt all", "alter vnota acmag=0"]
+
+    def transfer(source, output, name):
+        return [f"alter {source} acmag=1", f"ac {AC_SWEEP}", f"wrdata transfer_{name}.txt {output}",
+                f"alter {source} acmag=0"]
+
+    # Settle mode at the charge probe
+    lines += noise("v(release)", "settle_noise")
+    for source, name in (("vnota", "ota"), ("ism", "switch_m"), ("isp", "switch_p")):
+        lines += transfer(source, "v(release)", name)
+    lines += ["alter vc2 acmag=1", "ac lin 1 1meg 1meg", "let c2_f = mag(i(vc2))/(2*pi*1e6)", "print c2_f",
+              "alter vc2 acmag=0"]
+
+    # Settle mode at vref, precharge closed
+    lines += noise("v(vref)", "vref_settle_noise")
+    lines += transfer("inref", "v(vref)", "vref_settle")
+    lines += transfer("incopy", "v(vref)", "copy_settle")
+
+    # Record mode at vref, precharge open as while releasing
+    lines += ["alter vset dc=0", "alter vrec dc=$supply", "op",
+              "let out_recording_v = v(out)", "print out_recording_v"]
+    lines += noise("v(vref)", "vref_record_noise")
+    lines += transfer("inref", "v(vref)", "vref_record")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -336,11 +362,11 @@ def printed(log, name, deck="the run"):
         raise ReleaseError(f"{deck} printed {name} = {found[0]}") from None
 
 
-def _transfer(folder, name, freq):
-    sweep = read_wrdata(folder / f"transfer_{name}.txt")
+def _transfer(folder, name, freq, output="v(release)"):
+    sweep = read_wrdata(Path(folder) / f"transfer_{name}.txt")
     if sweep.scale.shape != freq.shape or not np.allclose(sweep.scale, freq, rtol=1e-9):
         raise MeasurementError(f"transfer_{name}.txt has other frequencies than the noise run")
-    return np.abs(sweep.vector("v(release)"))
+    return np.abs(sweep.vector(output))
 
 
 def settle_noise(folder):
@@ -353,11 +379,9 @@ def settle_noise(folder):
     shares = band_share(freq, power, total, band)
     frozen_mv = 3 * CHARGE_GAIN * integrate_noise(freq, np.sqrt(total), *band) * 1e3
 
-    # Lump each contributor at its injection point
-    densities = {}
-    for name, groups in LUMPED.items():
-        group_total = sum(power.get(group, np.zeros_like(freq)) for group in groups)
-        densities[name] = np.sqrt(group_total) / _transfer(folder, name, freq)
+    # Lump the OTA at its input
+    densities = {"ota": np.sqrt(group_sum(power, OTA_GROUPS, freq)) / _transfer(folder, "ota", freq)}
+    densities.update(reference_noise(folder, freq))
     switch = {}
     for side, device in (("m", "xsw.xsm."), ("p", "xsw.xsp.")):
         names = [name for name in device_totals(sweep.vectors) if f".{device}" in "." + name.split(".", 2)[-1]]
@@ -365,6 +389,45 @@ def settle_noise(folder):
             raise MeasurementError(f"the noise file names {len(names)} devices {device}")
         switch[side] = np.real(sweep.vector(names[0])) / _transfer(folder, f"switch_{side}", freq)
     return freq, shares, frozen_mv, densities, switch
+
+
+def group_sum(power, groups, freq):
+    return sum((power.get(group, np.zeros_like(freq)) for group in groups), np.zeros_like(freq))
+
+
+def reference_noise(folder, freq):
+    """Current densities into vref and into the follower's gate copy, from the .noise runs at vref.
+
+    While releasing, the precharge is open and vref is filtered, so the current into vref
+    is sized from the record-mode run. What settle mode adds on top enters at vcopy,
+    where the filters sample it as the precharge opens and then hold it. A floor of a
+    millionth of the settle-mode power keeps that density above zero for the record.
+    """
+    folder = Path(folder)
+    densities = {}
+    vref = {}
+    for state in ("settle", "record"):
+        sweep = read_wrdata(folder / f"vref_{state}_noise.txt")
+        if sweep.scale.shape != freq.shape or not np.allclose(sweep.scale, freq, rtol=1e-9):
+            raise MeasurementError(f"vref_{state}_noise.txt has other frequencies than the noise run")
+        power, _ = group_power(sweep)
+        vref[state] = group_sum(power, REFERENCE_GROUPS, freq)
+    densities["reference"] = np.sqrt(vref["record"]) / _transfer(folder, "vref_record", freq, "v(vref)")
+    filtered = (densities["reference"] * _transfer(folder, "vref_settle", freq, "v(vref)")) ** 2
+    extra = np.maximum(vref["settle"] - filtered, 1e-6 * vref["settle"])
+    densities["copy"] = np.sqrt(extra) / _transfer(folder, "copy_settle", freq, "v(vref)")
+    return densities
+
+
+def vref_noise_uvrms(folder, band=(F_LOW, F_HIGH)):
+    """The reference's noise at vref with the precharge closed and open, in uVrms over band."""
+    figures = {}
+    for state in ("settle", "record"):
+        sweep = read_wrdata(Path(folder) / f"vref_{state}_noise.txt")
+        power, _ = group_power(sweep)
+        density = np.sqrt(group_sum(power, REFERENCE_GROUPS, sweep.scale))
+        figures[f"vref_{state}_uvrms"] = integrate_noise(sweep.scale, density, *band) * 1e6
+    return figures
 
 
 def switch_scale(freq, current_density, conductance, temperature_k, band=CHECK_HZ):
@@ -377,10 +440,12 @@ def switch_scale(freq, current_density, conductance, temperature_k, band=CHECK_H
 
 def record_check(freq, density, record, sample_s=SAMPLE_S):
     """Ratios of a record's rms to that of its density, over the whole band and from 10 kHz to 1 MHz."""
-    whole = float(np.std(record)) / integrate_noise(freq, density, F_LOW, F_HIGH)
-    bins, measured = record_density(record, sample_s)
     band = (1e4, 1e6)
-    return whole, integrate_noise(bins[1:], measured[1:], *band) / integrate_noise(freq, density, *band)
+    expected = integrate_noise(freq, density, F_LOW, F_HIGH), integrate_noise(freq, density, *band)
+    if not min(expected) > 0:
+        raise MeasurementError("a seeded record stands for a density with no noise in its band")
+    bins, measured = record_density(record, sample_s)
+    return float(np.std(record)) / expected[0], integrate_noise(bins[1:], measured[1:], *band) / expected[1]
 
 
 def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, seeds=SEEDS):
@@ -389,7 +454,7 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
         if not Path(path).is_file():
             raise ReleaseError(f"{path}: no such file")
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("transfer_*.txt"), *folder.glob("release*.txt"), folder / "settle_noise.txt"]:
+    for stale in [*folder.glob("transfer_*.txt"), *folder.glob("release*.txt"), *folder.glob("*_noise.txt")]:
         stale.unlink(missing_ok=True)
     kelvin = temperature_c + ZERO_CELSIUS
     figures = {}
@@ -405,6 +470,10 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
         print(f"  {group:<18} {100 * share:6.2f} %")
         figures[f"share_{group}_pct"] = 100 * share
     figures["release_frozen_3sigma_mv"] = frozen_mv
+    vref = vref_noise_uvrms(folder)
+    print(f"reference noise at vref, {F_LOW:g} Hz to {F_HIGH:.3g} Hz: {vref['vref_settle_uvrms']:.1f} uVrms "
+          f"with the precharge closed, {vref['vref_record_uvrms']:.1f} uVrms open as while releasing")
+    figures.update(vref)
     scales = (switch_scale(freq, switch["m"], g_settle, kelvin), switch_scale(freq, switch["p"], g_settle, kelvin))
     figures["switch_noise_scale"] = max(scales)
     figures["c2_ff"] = c2 * 1e15
@@ -416,6 +485,7 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
     for seed in seeds:
         shaped = {"reference": shaped_noise(freq, densities["reference"], (seed, 1)),
                   "ota": shaped_noise(freq, densities["ota"], (seed, 2)),
+                  "copy": shaped_noise(freq, densities["copy"], (seed, 5)),
                   "white_m": shaped_noise(freq, flat, (seed, 3)),
                   "white_p": shaped_noise(freq, flat, (seed, 4))}
         records[seed] = shaped
@@ -429,7 +499,7 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
         raise ReleaseError("a seeded record misses its density by more than 10 %")
 
     # Noiseless release
-    quiet = {name: "dc 0" for name in ("reference", "ota", "white_m", "white_p")}
+    quiet = {name: "dc 0" for name in ("reference", "ota", "copy", "white_m", "white_p")}
     run_folder = folder / "quiet"
     _run(run_folder, "release", transient_deck(header, netlist, electrode, temperature_c, scales, quiet, True),
          temperature_c, vdd)

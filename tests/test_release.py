@@ -47,6 +47,13 @@ def test_device_totals_leave_out_inner_generators():
     ("onoise.m.xfb.xrpm2.msky130_fd_pr__pfet_01v8_lvt", "pseudo_resistors"),
     ("onoise_r.xep.rs", "rest"),
     ("onoise.m.xbuf.xmf.msky130_fd_pr__pfet_01v8_lvt", "rest"),
+    ("onoise.m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt", "ota_loads"),
+    ("onoise.m.xota.x4.msky130_fd_pr__nfet_01v8_lvt", "ota_pair"),
+    ("onoise.m.xota.x0.msky130_fd_pr__pfet_01v8_lvt", "ota_loads"),
+    ("onoise.m.xota.x20.msky130_fd_pr__pfet_01v8", "ota_other"),
+    ("onoise.m.xota.x1.msky130_fd_pr__nfet_01v8", "ota_other"),
+    ("onoise.m.xfb.x40.msky130_fd_pr__pfet_01v8_lvt", "pseudo_resistors"),
+    ("onoise_r.xfb.xrl.x0.rbody", "rest"),
 ])
 def test_groups(device, group):
     assert release.group_of(device) == group
@@ -217,6 +224,65 @@ def test_band_integral_matches_the_record_check():
     record = release.shaped_noise(FREQ, density, 11)
     expected = integrate_noise(FREQ, density, release.F_LOW, release.F_HIGH)
     assert record.std() == pytest.approx(expected, rel=0.02)
+
+
+# Reference noise at vref
+
+def write_sweep(path, vectors, complex_names=()):
+    names = ["frequency"]
+    columns = [FREQ]
+    for name, value in vectors.items():
+        value = np.broadcast_to(np.asarray(value, dtype=float), FREQ.shape)
+        if name in complex_names:
+            names += [name, name]
+            columns += [value, np.zeros_like(FREQ)]
+        else:
+            names.append(name)
+            columns.append(value)
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_vref_runs(folder, settle=3e-7, record=2e-7, z_settle=2e5, z_record=4e5, z_copy=1e5):
+    pair = np.full_like(FREQ, 1e-7)
+    for state, density in (("settle", settle), ("record", record)):
+        reference = np.full_like(FREQ, density)
+        write_sweep(folder / f"vref_{state}_noise.txt",
+                    {"onoise_spectrum": np.sqrt(reference ** 2 + pair ** 2),
+                     "onoise.m.xref.xn_follow1.msky130_fd_pr__nfet_01v8_lvt": reference,
+                     "onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt": pair})
+    for name, gain in (("vref_settle", z_settle), ("vref_record", z_record), ("copy_settle", z_copy)):
+        write_sweep(folder / f"transfer_{name}.txt", {"v(vref)": gain}, ("v(vref)",))
+
+
+def test_reference_is_sized_from_the_filtered_vref(tmp_path):
+    write_vref_runs(tmp_path)
+    densities = release.reference_noise(tmp_path, FREQ)
+    assert densities["reference"] == pytest.approx(np.full_like(FREQ, 2e-7 / 4e5), rel=1e-6)
+    extra = math.sqrt(3e-7 ** 2 - (2e-7 / 4e5 * 2e5) ** 2)
+    assert densities["copy"] == pytest.approx(np.full_like(FREQ, extra / 1e5), rel=1e-6)
+
+
+def test_reference_states_are_not_swapped(tmp_path):
+    write_vref_runs(tmp_path, settle=1e-7, record=3e-7)
+    densities = release.reference_noise(tmp_path, FREQ)
+    assert densities["reference"] == pytest.approx(np.full_like(FREQ, 3e-7 / 4e5), rel=1e-6)
+    assert densities["copy"] == pytest.approx(np.full_like(FREQ, 1e-10 / 1e5), rel=1e-6)
+    assert release.vref_noise_uvrms(tmp_path, (1e3, 1e6))["vref_record_uvrms"] == pytest.approx(
+        3e-7 * math.sqrt(1e6 - 1e3) * 1e6, rel=1e-3)
+
+
+def test_reference_without_its_record_run_fails(tmp_path):
+    write_vref_runs(tmp_path)
+    (tmp_path / "vref_record_noise.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        release.reference_noise(tmp_path, FREQ)
+
+
+def test_record_of_no_density_fails():
+    record = release.shaped_noise(FREQ, np.full_like(FREQ, 1e-9), 3)
+    with pytest.raises(MeasurementError):
+        release.record_check(FREQ, np.zeros_like(FREQ), record)
 
 
 # Missing and garbled inputs
