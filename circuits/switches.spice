@@ -3,8 +3,8 @@
 .subckt switches vdd vss sum_m sum_p out vref settle record bias_en
 
 * settle switches, equal so their charge is common mode
-xsm sum_m gate out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8.6 kOhm at ss_cold with body effect puts its pole with C1 near 880 kHz, over five times the settle loop's crossover; about 0.3 fC of channel charge
-xsp sum_p gate vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xsm
+xsm sum_m gate out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four times the minimum area at the same W/L halves the mismatch that the replica must track; 5.0 kOhm at ss_cold puts its pole with C1 near 1.5 MHz, over five times the settle loop's crossover
+xsp sum_p gate vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matched to xsm
 
 * control inverters
 xsip settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives three gates
@@ -19,10 +19,10 @@ xup2 gate bias_en_b up vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0
 * gate line capacitance, returned to the local vref copy
 * The bottom plate sits on vloc, so the replica's discharge current circulates through
 * C_g and only the gates' own few fF of charge reach vloc.
-xcg gate vloc sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 308 fF, with the gates near 1.6 C2; gives 212 to 347 MOhm after 64 us and R C2 within 0.6 to 1.4 times the time since release at the five corners
+xcg gate vloc sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 192 fF, about 200 fF with the three gates, near C2; gives R C2 within 0.7 to 1 times the time since release at the five corners
 
 * tracking replica
-xrep gate gate rep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same device and body as xsm and xsp, so its current follows the switch at every corner
+xrep gate gate rep vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same device and body as xsm and xsp, so its current follows the switch at every corner
 xrsw rep settle_b vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open while settling, where the replica would short the pull-up
 
 * local copy of vref, sampled while settling

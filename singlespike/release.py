@@ -30,12 +30,14 @@ T_END = T_RELEASE + T_RELEASING + 3e-6
 # frozen charge alone would overstate the error.
 ERROR_WINDOW = (T_END - 1e-6, T_END)
 EDGE = 5e-9
+RELEASE_STOP = T_RELEASE + T_RELEASING - 50e-9
 
 # Noise band of the seeded sources. Under 1 % of the settle-mode summing-node noise
 # lies above 2 MHz, and the record is long enough to hold 100 Hz.
 F_LOW = 100.0
 F_HIGH = 2e6
 SAMPLE_S = 50e-9
+RECORDING_HZ = 7e3
 RECORD_POINTS = 2 ** 18
 
 # Settle-mode .noise at the summing-node charge probe; the last number keeps every
@@ -243,9 +245,9 @@ def _body(settle, record, sources, kelvin, scales=(1.0, 1.0)):
         "bsd sense_d 0 v=v(vref)+1m",
         "bss sense_s 0 v=v(vref)",
         "vsense sense_d sense_dm 0",
-        "xsense sense_dm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "xsense sense_dm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26",
         "vzero sense_s sense_zm 0",
-        "xzero sense_zm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "xzero sense_zm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26",
         "bg conductance 0 v=max((i(vsense)-i(vzero))*1e9, 0)",
         "",
         "* switch channel noise, 4kT g(t) scaled to the .noise density of each switch",
@@ -470,10 +472,11 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
         print(f"  {group:<18} {100 * share:6.2f} %")
         figures[f"share_{group}_pct"] = 100 * share
     figures["release_frozen_3sigma_mv"] = frozen_mv
-    vref = vref_noise_uvrms(folder)
-    print(f"reference noise at vref, {F_LOW:g} Hz to {F_HIGH:.3g} Hz: {vref['vref_settle_uvrms']:.1f} uVrms "
-          f"with the precharge closed, {vref['vref_record_uvrms']:.1f} uVrms open as while releasing")
-    figures.update(vref)
+    for band, suffix in (((F_LOW, F_HIGH), ""), ((F_LOW, RECORDING_HZ), "_inband")):
+        vref = vref_noise_uvrms(folder, band)
+        print(f"reference noise at vref, {band[0]:g} Hz to {band[1]:.3g} Hz: {vref['vref_settle_uvrms']:.1f} uVrms "
+              f"with the precharge closed, {vref['vref_record_uvrms']:.1f} uVrms open as while releasing")
+        figures.update({name.replace("_uvrms", f"{suffix}_uvrms"): value for name, value in vref.items()})
     scales = (switch_scale(freq, switch["m"], g_settle, kelvin), switch_scale(freq, switch["p"], g_settle, kelvin))
     figures["switch_noise_scale"] = max(scales)
     figures["c2_ff"] = c2 * 1e15
@@ -527,6 +530,12 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
     return figures
 
 
+def mean_over(t, values, start, stop, points=101):
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    return float(np.mean(np.interp(np.linspace(start, stop, points), t, values)))
+
+
 def release_checks(sweep, c2, out_recording):
     """Switch resistance against time, the noiseless step and vref's disturbance."""
     t = sweep.scale
@@ -534,13 +543,15 @@ def release_checks(sweep, c2, out_recording):
     gate = np.real(sweep.vector("v(xsw.gate)"))
     vref = np.real(sweep.vector("v(vref)"))
     out = np.real(sweep.vector("v(out)"))
-    elapsed = t - T_RELEASE
-    tracking = (elapsed >= 1e-6) & (elapsed <= T_RELEASING)
-    if not np.any(tracking) or np.any(conductance[tracking] <= 0):
+    # Average the conductance over 1 us, because the sense copies' gate currents ring from
+    # one time step to the next at picoamperes, and stop 50 ns before record rises
+    centres = T_RELEASE + np.arange(2e-6, T_RELEASING - 0.5e-6 + 1e-9, 0.5e-6)
+    conductance = np.array([mean_over(t, conductance, centre - 0.5e-6, min(centre + 0.5e-6, RELEASE_STOP))
+                            for centre in centres])
+    if np.any(conductance <= 0):
         raise MeasurementError("no switch conductance while releasing")
-    resistance = 1 / conductance[tracking]
-    ratio = resistance * c2 / elapsed[tracking]
-    end = 1 / np.interp(T_RELEASE + T_RELEASING, t, conductance)
+    ratio = c2 / (conductance * (centres - T_RELEASE))
+    end = 1 / conductance[-1]
     if np.interp(T_END, t, gate) > 0.1:
         raise MeasurementError("the gate line is not pulled down after record rises")
     before = np.interp(T_RELEASE - 0.5e-6, t, vref)

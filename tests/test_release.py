@@ -187,11 +187,20 @@ def release_sweep(gate_after=0.0, c2=200e-15, factor=1.0):
 def test_release_checks_of_a_tracked_switch():
     figures = release.release_checks(release_sweep(factor=0.8), 200e-15, 0.9)
     print(figures)
-    assert figures["rc2_over_t_max"] == pytest.approx(0.8, rel=1e-3)
-    assert figures["r_release_end_mohm"] == pytest.approx(0.8 * release.T_RELEASING / 200e-15 / 1e6, rel=1e-3)
+    assert figures["rc2_over_t_max"] == pytest.approx(0.8, rel=0.03)
+    assert figures["rc2_over_t_min"] == pytest.approx(0.8, rel=0.03)
+    assert figures["r_release_end_mohm"] == pytest.approx(0.8 * release.T_RELEASING / 200e-15 / 1e6, rel=0.02)
     assert figures["release_step_mv"] == pytest.approx(0.3, rel=1e-6)
     assert figures["release_out_peak_mv"] == pytest.approx(0.3, rel=1e-6)
     assert figures["vref_disturbance_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_release_checks_average_a_ringing_conductance():
+    sweep = release_sweep(factor=0.8)
+    ringing = sweep.vector("v(conductance)") * (1 + 0.5 * (-1) ** np.arange(sweep.scale.size))
+    figures = release.release_checks(Sweep("time", sweep.scale, {**sweep.vectors, "v(conductance)": ringing}),
+                                     200e-15, 0.9)
+    assert figures["rc2_over_t_max"] == pytest.approx(0.8, rel=0.05)
 
 
 def test_release_checks_need_the_pull_down():
