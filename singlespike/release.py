@@ -37,6 +37,10 @@ RELEASE_STOP = T_RELEASE + T_RELEASING - 50e-9
 F_LOW = 100.0
 F_HIGH = 2e6
 SAMPLE_S = 50e-9
+
+# Part of each seeded source that the transient's operating point starts from, below the
+# corner of vref with the summing node on it in settle mode
+START_HZ = 10e3
 RECORDING_HZ = 7e3
 RECORD_POINTS = 2 ** 18
 
@@ -148,6 +152,23 @@ def shaped_noise(freq, density, seed, points=RECORD_POINTS, sample_s=SAMPLE_S, b
 
     # White noise of unit variance has a one-sided density of 2 sample_s
     return np.fft.irfft(spectrum * gain / math.sqrt(2 * sample_s), points)
+
+
+def settled_start(record, points, sample_s=SAMPLE_S, corner_hz=START_HZ):
+    """The last points of a record, with the first replaced by the record's part below corner_hz.
+
+    The transient's operating point holds the first value as if it had always been there.
+    A fast sample would then settle slow nodes such as vcopy and vref at an offset that
+    decays through the release, which the real noise never does.
+    """
+    record = np.asarray(record, dtype=float)
+    if not 2 <= points <= record.size:
+        raise MeasurementError(f"a window of {points} points does not fit a record of {record.size}")
+    spectrum = np.fft.rfft(record)
+    spectrum[np.fft.rfftfreq(record.size, sample_s) > corner_hz] = 0
+    window = record[-points:].copy()
+    window[0] = np.fft.irfft(spectrum, record.size)[-points]
+    return window
 
 
 def record_density(record, sample_s=SAMPLE_S, segments=16):
@@ -515,8 +536,7 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
     for seed in seeds:
         sources = {}
         for name, record in records[seed].items():
-            window = record[-times.size:]
-            sources[name] = pwl(times, window)
+            sources[name] = pwl(times, settled_start(record, times.size))
         run_folder = folder / f"seed_{seed}"
         _run(run_folder, "release", transient_deck(header, netlist, electrode, temperature_c, scales, sources, False),
              temperature_c, vdd)

@@ -125,6 +125,20 @@ def test_bad_densities_fail(freq, density):
         release.shaped_noise(freq, density, 1)
 
 
+def test_settled_start_keeps_only_the_slow_part_at_the_first_point():
+    points = 2 ** 14
+    t = np.arange(points) * release.SAMPLE_S
+    length = points * release.SAMPLE_S
+    slow = 1e-3 * np.sin(2 * np.pi * 2 / length * t + 0.3)
+    fast = 5e-3 * np.sin(2 * np.pi * 800 / length * t + 1.1)
+    window = release.settled_start(slow + fast, 100)
+    assert window[0] == pytest.approx(slow[-100], abs=2e-5)
+    assert abs(window[0] - (slow + fast)[-100]) > 1e-3
+    assert np.array_equal(window[1:], (slow + fast)[-99:])
+    with pytest.raises(MeasurementError):
+        release.settled_start(slow, points + 1)
+
+
 def test_pwl_round_trip():
     times = np.arange(40) * 50e-9
     values = np.sin(np.arange(40))
