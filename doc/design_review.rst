@@ -68,12 +68,99 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - A_OL of at least 66 dB at ff_hot, and C1's unit count centres the typical gain.
      - Loop bench (A_OL 75 dB at ff_hot) and ac bench at every corner (39.5 to 39.7 dB).
    * - S1
-     - The OTA's noise while settling is frozen on the summing nodes when the settle switches open, and the output steps by about 118 times that charge error. Devices are silent in a transient, so the wake-up rows cannot see it.
+     - The OTA's noise while settling is frozen on the summing nodes when the settle switches open, and the output steps by about 117 times that charge error. Devices are silent in a transient, so the wake-up rows cannot see it.
      - Breaks wake-up in a share of wakes
-     - Not fixed yet. The case held, and is worse than estimated: the settle-mode .noise estimate gives a three-sigma output step of 12 to 16 mV over the corners, where 4.5 mV is allowed. Of its 40 uVrms at tt, about 31 uVrms comes from vref's follower and the rest from the OTA, as scratch .noise runs with vref held by a large capacitor showed. Even with both noise sources ideal, kT/C on each summing node (about 13 uVrms on 24 pF) leaves 6.6 mV three-sigma at the output, so no switch timing alone meets the row at this capacitor size. Closing it needs larger C1 and C2, a quieter vref, or both.
-     - The project's own row release_noise, from the noise bench at every corner (listed in signoff/pending).
+     - The first cut's settle-mode .noise estimate gave 12 to 16 mV three-sigma against the 4.5 mV that the wake-up band leaves. Its note concluded that kT/C on the summing nodes alone leaves 6.6 mV, so that no switch timing could meet the row. That conclusion was wrong. The release bench's breakdown of the first cut at tt gave 70 % of the frozen power from the reference through vref, 21 % from the input pair, 3 % from the loads and under 1 % from the switches, and a release that tracks the switch averages the noise rather than sampling it. The fix is R12, R13 and R17.
+     - The release bench (own row release_noise) at every corner.
    * - S2
      - A wake-up bench that ends 0.3 ms after release cannot see an output error that grows over several R C2 from a slow electrode recovery.
      - Wake-up bench blind to a slow error
      - The relaxed start now records for 16 ms after the wake edge, five R C2 at the specification's lowest low corner of 50 Hz, and the output must stay within 5 mV throughout. The bench runs at the default code, whose low corner is 68 Hz or more at every corner.
      - Wake-up bench at every corner and over 8 mismatch samples.
+   * - R12
+     - Opening the settle switches at once freezes 12 to 16 mV three-sigma at the output, 72 % of it reference noise through vref and 20 % the pair.
+     - Breaks wake-up in a share of wakes
+     - The settle switches open gradually through a replica that tracks the switch, and vref is filtered (R13, R17).
+     - The release bench at every corner: 20 seeded transients of the release, with noise sources sized from .noise, three sigma of the output error (own row release_noise, at most 4.5 mV), FIG_RELEASE. It is an estimate, and says so. It also prints the .noise breakdown by device group.
+   * - R13
+     - A linear or current-limited gate ramp takes the switch from 1 to 100 MOhm in 8.4 us at ss_cold and still freezes near 10 MOhm, and the 100 MOhm gate voltage moves 0.36 V between ss_cold and ff_hot.
+     - Breaks release noise
+     - The shared settle gate line (308 fF of MIM) discharges through a diode-connected copy of the switch, so the switch resistance rises about as the time since the release began. A hard pull-down ends the release when record rises.
+     - The release bench prints the switch resistance at 64 us and R C2 / t over the release at every corner, FIG_RC2.
+   * - R14
+     - With an 80 us release, wake-up at a settle count of 160 is 267 us, and ready rises as settle falls, before the switches are open.
+     - Breaks wake-up for legal pin values
+     - The sequencer has a releasing state of 64 cycles before ready, and settle_cycles is clamped to 48 to 80. The wake-up figure runs to the later of the output's entry into its band and the rise of ready, the threshold comes from the corner's supply, and settle must have risen and fallen first.
+     - Icarus testbench over settle counts 0, 47, 48, 72, 79, 80, 81, 160 and 255, with an abort and a reset in every cycle of releasing. Wake-up bench at every corner (FIG_WAKE). `make wake-cases` at 48 and 80 cycles, recorded in doc/runs.md.
+   * - R15
+     - While the switch passes 0.7 to 35 MOhm, the settle loop's phase margin falls to 31 to 40 degrees.
+     - Settle stability not shown
+     - A 1.1 MOhm poly resistor in series with the 2.45 pF load puts a zero near 60 kHz.
+     - Loop bench with the gate line held at fixed voltages from 10 kOhm to 1 GOhm of switch resistance, own row phase_margin_release at 45 degrees (FIG_PMREL).
+   * - R16
+     - A wake aborted during a current-limited release leaves the settle gates part-way, so the next wake repeats R4.
+     - Breaks wake-up after an aborted wake
+     - The gate line is pulled to vss from bias_en alone, with no bias needed.
+     - Icarus testbench aborts in every cycle of releasing. `make wake-cases` runs a wake aborted in releasing, then a full wake, on transistors (doc/runs.md).
+   * - R17
+     - vref carries 129 uVrms from 100 Hz to 7 kHz with about 380 kOhm of source impedance, nearly all vwell's noise.
+     - Release noise, and sixteen channels share it
+     - The follower's gate comes from its own 200 nA copy of the vwell chain through a long pseudo-resistor and 2 pF, and the sink gates from their own diode line through a second filter. A latch precharges both from the wake until settle falls. The filtered nodes carry no clamp, and the follower is switched off in its drain.
+     - The noise bench prints vref's integrated noise at every corner (FIG_VREF). The vref bench holds vref within 1 mV of its recording point from the end of releasing (own row vref_settling).
+   * - R18
+     - The 1.05/6 um loads give 41 % of the pair's noise power in flicker.
+     - Noise margin, NEF
+     - `make size` picks the shortest load length whose flicker stays within 5 % of the pair's in-band noise power, 3.1/18 um.
+     - The noise bench prints gm_load/gm_pair and the share of the loads and their cascodes in the amplifier's output noise at every corner (FIG_STEER). NEF at tt (FIG_NEF).
+   * - R19
+     - The start-up bench loads the reference with three stand-in diodes.
+     - Start-up margin not shown
+     - The bench loads the reference with the real ota, pseudo_bias and buffer.
+     - Startup bench at every corner (FIG_START).
+   * - R20
+     - The smallest saturation margin is printed nowhere, and `make size` checks only the slow corners.
+     - Headroom not watched at the fast corners
+     - The ac bench lists every device's operating point and prints the smallest margin with its device.
+     - Own row saturation_margin at 50 mV at every corner (FIG_SAT).
+
+Review of the release and vref change
+-------------------------------------
+
+The change that added the record pin, the tracked release, the releasing state and the vref filter was reviewed from the specification, the plan and the change's text alone. The review built the planned parts into scratch copies of the circuits and ran them on the schematic at the kit's tt, ss and ff sections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A vref filter precharged only while settle is high has 48 to 80 us against about 110 us for 2 pF, so vref starts the release 24 to 30 mV off and stays there for seconds. Without the direct follower gate, vref is 0 V through starting and the settle switches close onto an unbiased OTA.
+     - Breaks wake-up
+     - The precharge latch closes the precharge switches from the wake, and the follower's gate has its own 200 nA chain, so vwell is not loaded.
+     - vref bench from a long power-down at 48 and 72 cycles and after 100 us of power-down (own row vref_settling, at most 1 mV).
+   * - C2
+     - A discharged sink filter precharged from nbias shares its charge with the core and stops the beta multiplier for the whole settling state.
+     - Breaks wake-up, and the reference stops while enabled
+     - The sink gates come from their own 100 nA diode line, never from the core's nbias.
+     - vref bench, and the start-up bench with the real loads.
+   * - C3
+     - A passive copy of vref at the replica's source rises by 70 to 170 mV from the replica's discharge, and the switch then freezes near 10 MOhm.
+     - Breaks release noise
+     - C_g's bottom plate sits on the copy (vloc), so the discharge circulates through C_g, and vloc moves by 4 to 6 mV.
+     - Release bench: switch resistance at 64 us and vref's disturbance at every corner.
+   * - C4
+     - The replica and both settle switches are minimum devices, and 60 tt mismatch pairs give a three-sigma resistance ratio of 6.2 at 250 MOhm.
+     - Margin of the release in a share of parts
+     - FIG_C4
+     - FIG_C4COV
+   * - C5
+     - Once the settle gate line is internal, no bench can hold it at the fixed voltages that R15 asks for.
+     - Settle stability over the release not shown
+     - The loop bench ties the switches' own gate line through 1 Ohm to a bench source. The tie is in the bench alone.
+     - Loop bench, own row phase_margin_release.
+
+A wake-up from a long power-down also showed that vgps, the pseudo-resistors' gate line, falls from 1.35 to 0.49 V over the first 12 ms after a wake at tt, so the low corner is not the trimmed one in that time. The drawn core routes vgps midway between the summing nodes so that its coupling is common mode, and the wake-up bench over 16 ms holds the output within its band. The slow settling of vgps itself is not fixed yet.

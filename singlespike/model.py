@@ -583,12 +583,7 @@ def _run(folder, name, text, temperature_c, timeout=RUN_TIMEOUT_S):
     if problems:
         raise ModelError(f"{name}.sp failed: {problems[0]}")
 
-    # Check that every analysis ran at the corner's temperature
-    temperatures = [float(found) for found in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
-    if not temperatures:
-        raise ModelError(f"{name}.sp ran no analysis")
-    if any(abs(temp - temperature_c) > 1e-6 for temp in temperatures):
-        raise ModelError(f"{name}.sp ran at {sorted(set(temperatures))} C, not {temperature_c:g} C")
+    spice.check_temperature(log, temperature_c, f"{name}.sp", ModelError)
     print(f"{name}.sp took {time.monotonic() - start:.1f} s", flush=True)
     return log
 

@@ -1,5 +1,6 @@
 """ngspice batch runs."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -33,3 +34,12 @@ def run(folder, name, text, timeout, error=RuntimeError):
     if done.returncode != 0:
         problems.append(f"ngspice exited with {done.returncode}")
     return log, problems
+
+
+def check_temperature(log, temperature_c, name, error=RuntimeError):
+    """Raise error unless every analysis in an ngspice log ran at temperature_c."""
+    seen = [float(found) for found in re.findall(r"(?m)^Doing analysis at TEMP = (\S+)", log)]
+    if not seen:
+        raise error(f"{name} ran no analysis")
+    if any(abs(temp - temperature_c) > 1e-6 for temp in seen):
+        raise error(f"{name} ran at {sorted(set(seen))} C, not at the corner's {temperature_c:g} C")

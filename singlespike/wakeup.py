@@ -154,16 +154,6 @@ def read_record(path, vdd):
             np.real(sweep.vector("v(settle_pin)")))
 
 
-def check_temperature(log, temp, name):
-    """Every analysis in an ngspice log ran at temp."""
-    seen = [float(match) for match in re.findall(r"(?m)^Doing analysis at TEMP = (\S+)", log)]
-    if not seen:
-        raise WakeupError(f"{name} ran no analysis")
-    wrong = [value for value in seen if abs(value - temp) > 1e-6]
-    if wrong:
-        raise WakeupError(f"{name} ran at {wrong[0]:g} C, not at the corner's {temp:g} C")
-
-
 def clock_edges(runs, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
     """PWL points of a clock that runs in the given windows and rests low between them."""
     points = [(0.0, "0")]
@@ -256,7 +246,7 @@ def measure(header, netlist, template, folder, vdd, temp, root=".", timeline=Non
 
     # Take the recording DC point
     log = _run(folder, "operating", operating)
-    check_temperature(log, temp, "operating.sp")
+    spice.check_temperature(log, temp, "operating.sp", WakeupError)
     found = re.findall(r"(?m)^out_dc_v\s*=\s*(\S+)", log)
     supply = re.findall(r"(?m)^supply_v\s*=\s*(\S+)", log)
     if len(found) != 1 or len(supply) != 1:
@@ -267,7 +257,7 @@ def measure(header, netlist, template, folder, vdd, temp, root=".", timeline=Non
 
     # Settle after both wake edges
     log = _run(folder, "transient", transient)
-    check_temperature(log, temp, "transient.sp")
+    spice.check_temperature(log, temp, "transient.sp", WakeupError)
     t, out, ready, settle = read_record(folder / "wakeup.txt", vdd)
     first = "relaxed" if timeline.abort_cycle is None else "after_abort"
     starts = {first: wake_time(t, out, ready, settle, out_dc, vdd, timeline.t_wake1, timeline.t_sleep),

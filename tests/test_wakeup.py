@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from singlespike.measure import MeasurementError
-from singlespike.wakeup import (Timeline, WakeupError, check_temperature, clock_edges, decks, read_record, settling_time,
+from singlespike.spice import check_temperature
+from singlespike.wakeup import (Timeline, WakeupError, clock_edges, decks, read_record, settling_time,
                                 wake_time, worse_start)
 
 
@@ -191,13 +192,13 @@ def test_record_without_the_supply_fails(tmp_path):
 
 def test_temperature_of_every_analysis():
     log = "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n"
-    check_temperature(log, 70.0, "run")
+    check_temperature(log, 70.0, "run", WakeupError)
     with pytest.raises(WakeupError):
-        check_temperature(log, 0.0, "run")
+        check_temperature(log, 0.0, "run", WakeupError)
     with pytest.raises(WakeupError):
-        check_temperature(log + log.replace("70.0", "27.0"), 70.0, "run")
+        check_temperature(log + log.replace("70.0", "27.0"), 70.0, "run", WakeupError)
     with pytest.raises(WakeupError):
-        check_temperature("no analysis here\n", 70.0, "run")
+        check_temperature("no analysis here\n", 70.0, "run", WakeupError)
 
 
 def test_clock_runs_only_in_its_windows():

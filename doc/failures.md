@@ -53,3 +53,67 @@ The first wake-up bench stopped 0.3 ms after release, while an error left on an 
 ## Settle switches were said to be under 3 kOhm at ss_cold
 
 The note beside the settle switches came from a hand estimate. A simulation at ss_cold with the body effect of a 0.6 V source gives 8.6 kOhm, which still puts the pole with C1 near 880 kHz, over five times the settle loop's crossover of 131 kHz. The note now gives the simulated figure.
+
+## Settle switches that opened at once froze 12 to 16 mV
+
+Opening both settle switches on one edge sampled the settle-mode noise of the summing nodes, and the output stepped by about 117 times that charge. The earlier note blamed kT/C of the summing nodes, but the release bench's breakdown of the first cut at tt gave 70 % from the reference through vref, 21 % from the input pair and under 1 % from the switches. The switches now open gradually through a replica (see the release notes in doc/release.md), and vref is filtered.
+
+## Local vref copy as an RC tie
+
+The replica's source first sat on a 2 pF node tied to vref through 2.5 MOhm. The replica's start-up charge lifted that node by 87 mV and pushed about 35 nA into vref, which froze as a -4 mV output step. C_g's bottom plate now sits on the local copy (vloc), so the replica's discharge circulates through C_g, and vloc is sampled from vref only while settling.
+
+## Gate line leaked back up at ff_hot
+
+Minimum-length pull-up and pull-down devices let about 1 nA into the settle gate line at ff_hot, more than the replica carries after 10 us, so the line stopped falling and the switch stayed near 15 MOhm. The pull-ups are now pfet_01v8_hvt and every device on the line is 0.5 um long.
+
+## Resistance sense floor in the release bench
+
+The bench's copy of the switch, which reads the switch resistance during the release, carried its own junction leakage and capped the reading near 25 MOhm. A second copy held at zero drain-source voltage is now subtracted.
+
+## Release estimate from frozen charge
+
+Counting the charge frozen on the summing nodes gave 22 mV at tt, because slow noise frozen there is cancelled at the output by the same noise carrying on. The estimate now compares the output with the noiseless run over the last microsecond of the record, with the sources still running.
+
+## Settle loop margin fell to 34 degrees during the release
+
+While the switch passed about 6 MOhm, the pole of the switch with the summing node and the zero with C2 cost the settle loop most of its margin. A 4.4 pF capacitor switched across C2 reached only 40.5 degrees and moved the minimum to 500 MOhm, and 433 kOhm in series with the load reached 47.3 degrees. A 1.1 MOhm poly resistor in series with the 2.45 pF load puts a zero near 60 kHz and holds 58 to 64 degrees at the five corners on the schematic. It costs about 15 % of f_H.
+
+## Table sweep past the longest model bin
+
+The load-length rule first asked the tables for 24 um, and pfet_01v8_lvt has no model bin above 20 um, so the sweep failed. The tables now end at 20 um, and the loads came out at 3.1/18 um.
+
+## Sink filter held at half its voltage
+
+An NMOS precharge switch on the sink filter let ngspice's gmin across its junction to the substrate outweigh the filter's pseudo-resistor, and vref sat at 0.77 V. The switch is now a PMOS in the filter's own well, whose junctions sit at zero bias.
+
+## vref off by 12.8 mV at the release at ss_cold
+
+A 0.42/0.5 precharge switch could not pass the chain's current in time. It is now 2/0.15.
+
+## vref disturbed by pseudo_bias at ff_hot
+
+While vgps settled after a wake, about 0.7 nA of displacement current through the replica's gate-to-well capacitance pulled vwell down just as the filter sampled it, and vref ended 1.03 mV off. The follower's gate now comes from its own 200 nA copy of the vwell chain, and vwell only biases the wells.
+
+## Precharge during settling alone left vref 2.5 mV off
+
+The follower drags the 21 pF non-inverting summing node with a time constant near 7 us, so a precharge that started with settle had not finished at ss_cold. A latch now holds the precharge switches closed from the wake until settle falls, and record opens them, so that benches held in recording see the filtered vref.
+
+## Power-down current of 114 nA at ff_hot
+
+The follower's gate keeps its charge in power-down, because the filtered nodes carry no clamp. A 2/0.15 supply switch in the follower's drain leaked 54 nA into the vref clamp. A 0.42/1 switch brought the total back to 60 nA.
+
+## MIM spacing around C2
+
+Magic flagged 322 capm.11 marks (MIM to unrelated metal3 within 1.34 um) around each C2, and then a wide-metal3 spacing of 0.35 against 0.4 um. The gaps around C2 were widened by 1 to 2 um and the bottom-plate sheet was cut around it.
+
+## Device probes lost on the extracted OTA
+
+Magic names the extracted devices x0, x1 and so on, so probes such as @m...xota.xm2[gm] failed. The OTA's current and gm are now read from a copy of the OTA held at the real one's pin voltages, and the noise steering and the saturation margins select devices by model from ngspice's listings. The saturation margin also takes the size of vds, because the extracted netlist names drain and source in no fixed order and at first reported -1.37 V.
+
+## CMRR of 66 dB on the first drawn core
+
+The OTA's non-inverting input had 29.6 fF to vss against 16.8 fF on the other, because its metal4 spine ran beside vss. The neighbours of both inputs and both summing nodes are now mirrored in the channels and spines, and the inverting pseudo-resistor stack is a mirror image of the other. The summing nodes now differ by about 0.5 fF.
+
+## Wake-up missed on the extracted core through vgps
+
+vgps falls from 1.35 to 0.49 V over the first 12 ms after a wake, and its 2.8 fF to sum_m alone ramped the output by about 1 mV/ms, which left it 10.2 mV off at 16 ms. vgps now runs midway between the two summing nodes (3.08 fF against 2.83 fF), so the ramp is common mode.
