@@ -4,7 +4,7 @@ These runs are too long or too many for CI, or were made once before the corners
 
 ## Crossings of the specification's ranges
 
-The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V. The crossings below swap the supply, and the trim runs swap the passives against the transistors. They were made with `signoff sim signoff/singlespike.toml BENCH --corner CORNER --at vdd=V` and `python3 -m singlespike.trim --corner PROCESS ...`. Every block kept working and every row held.
+The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V. The crossings below swap the supply, and the trim runs swap the passives against the transistors. They were made with `signoff sim signoff/singlespike.toml BENCH --corner CORNER --at vdd=V` and `python3 -m singlespike.trim --corner PROCESS ...`. Every block kept working. Two figures fell short, as the paragraph below the tables says.
 
 | crossing | gain (dB) | f_H (kHz) | noise (uVrms) | PM (deg) | PM settle (deg) | A_OL (dB) | start-up (us) | wake-up (us) | P active (uW) | I power-down (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|
