@@ -24,7 +24,10 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY_RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 
+LOAD_RESISTOR_LENGTH = 1100.0
+LOAD_RESISTOR_SEGMENTS = 32
 SIZES = ["ota_pair_w", "ota_pair_l", "ota_ncas_w", "ota_ncas_l", "ota_load_w", "ota_load_l",
          "ota_pcas_w", "ota_pcas_l", "ota_tail_fingers", "fb_c1_units"]
 
@@ -68,6 +71,11 @@ class Kit:
         self.wanted[name] = (MIM, f"w {width:g} l {length:g}", width)
         return name
 
+    def resistor(self, length, segments):
+        name = f"rhpo_l{number(length)}_x{segments}"
+        self.wanted[name] = (POLY_RESISTOR, f"l {length:g} nx {segments} guard 1 viagl 100", 0.35)
+        return name
+
     def build(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         lines = [f"{name} {model} {{{params}}}" for name, (model, params, _) in self.wanted.items()]
@@ -88,7 +96,8 @@ class Kit:
             cell = gdstk.read_gds(str(path)).top_level()[0]
             cell.flatten()
             cell.name = name
-            self.cells[name] = Mos(cell, width) if model != MIM else Plate(cell)
+            kinds = {MIM: Plate, POLY_RESISTOR: Resistor}
+            self.cells[name] = kinds[model](cell) if model in kinds else Mos(cell, width)
 
 
 class Mos:
@@ -119,6 +128,22 @@ class Plate:
                             key=lambda rect: rect[0][0])
         self.top = [[snap(value) for value in corner] for corner in top]
         self.strip = [[snap(value) for value in corner] for corner in strip]
+
+
+class Resistor:
+    """A generated row of unjoined poly segments: end strips of each segment and the guard's metal1."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        rects = [polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL1, datatype=DRAWING)]
+        guard = min(rects, key=lambda rect: rect[0][0])
+        rest = [rect for rect in rects if rect is not guard]
+        self.guard = (snap((guard[0][0] + guard[1][0]) / 2), snap(guard[1][1] - 0.3))
+        self.tops = sorted([[snap(value) for value in corner] for corner in rect] for rect in rest if rect[0][1] > 0)
+        self.bottoms = sorted([[snap(value) for value in corner] for corner in rect] for rect in rest if rect[1][1] < 0)
+        if len(self.tops) != len(self.bottoms) or len(self.tops) % 2:
+            sys.exit(f"layout: cannot find the segment ends of {cell.name}")
 
 
 class Block:
@@ -219,6 +244,24 @@ class Block:
             x = snap(x + 2 * SPINE_PITCH * (net in self.quiet))
         for net, y, x0, x1 in self.tracks:
             self.rect(METAL3, x0, y - 0.2, x1, y + 0.2)
+
+    def resistor(self, kit, name, ends, guard_net, x, y_top):
+        """Join the segments in series and take both ends and the guard up to a channel."""
+        device = kit.cells[name]
+        origin_x, origin_y = snap(x - device.x0), snap(y_top - device.y1)
+        self.place(kit, name, origin_x, origin_y)
+
+        # bridge neighbours at alternate ends, leaving the outer two tops free
+        for ends_row, first in ((device.bottoms, 0), (device.tops, 1)):
+            for index in range(first, len(ends_row) - 1, 2):
+                (ax, ay), _ = ends_row[index]
+                _, (bx, by) = ends_row[index + 1]
+                self.rect(METAL1, origin_x + ax, origin_y + ay, origin_x + bx, origin_y + by)
+
+        pins = [(guard_net, origin_x + device.guard[0], origin_y + device.guard[1])]
+        for net, ((ax, ay), (bx, by)) in zip(ends, (device.tops[0], device.tops[-1])):
+            pins.append((net, origin_x + (ax + bx) / 2, origin_y + (ay + by) / 2))
+        return pins
 
     def capacitors(self, kit, unit, layout, nets, x0, y0, flip=False):
         """A MIM array from a grid of 'c1', 'c2' and 'dummy', row 0 at the bottom."""
@@ -367,9 +410,10 @@ def feedback(kit, sizes):
     units = int(sizes["fb_c1_units"])
     unit = kit.mim(10, 10)
     load_unit = kit.mim(17.5, 17.5)
+    load_resistor = kit.resistor(LOAD_RESISTOR_LENGTH / LOAD_RESISTOR_SEGMENTS, LOAD_RESISTOR_SEGMENTS)
     pseudo = kit.mos(PFET_LVT, 0.5, 20)
     tap = kit.mos(NFET, 1, 1)
-    return units, unit, load_unit, pseudo, tap
+    return units, unit, load_unit, load_resistor, pseudo, tap
 
 
 def array_layout(units):
@@ -387,7 +431,7 @@ def array_layout(units):
 
 
 def draw_feedback(kit, names):
-    units, unit, load_unit, pseudo, tap = names
+    units, unit, load_unit, load_resistor, pseudo, tap = names
 
     # Put vgps midway between the summing nodes in the channel and among the spines. It settles
     # for milliseconds after a wake, and any coupling it has to one summing node alone reaches the output.
@@ -417,12 +461,21 @@ def draw_feedback(kit, names):
     height = kit.cells[pseudo].y1 - kit.cells[pseudo].y0
     y = block.row(kit, row, 6.0, snap(y + 3.0 + height))
 
-    # mirror the inverting side, add xcl
+    # mirror the inverting side
     y = snap(y + 3.0 + above)
     block.capacitors(kit, unit, layout, {"top": "sum_m", "bottom": "in_p", "second": "out"}, 6.0, y, flip=True)
     y += below + 2.0
-    block.capacitors(kit, load_unit, [["c1", "c1"], ["c1", "c1"]], {"top": "out", "bottom": "vss"}, 6.0,
-                     snap(y + (kit.cells[load_unit].y1 - kit.cells[load_unit].y0) / 2 + 0.6))
+
+    # add xcl, with xrl beside it
+    load_layout = [["c1", "c1"], ["c1", "c1"]]
+    load_pitch_x, load_pitch_y, load_xs, load_ys, _ = grid(kit.cells[load_unit], load_layout)
+    load_y = snap(y + (kit.cells[load_unit].y1 - kit.cells[load_unit].y0) / 2 + 0.6)
+    load_top = block.capacitors(kit, load_unit, load_layout, {"top": "load", "bottom": "vss"}, 6.0, load_y)
+    resistor = kit.cells[load_resistor]
+    resistor_x = 6.0 + load_xs[-1] + load_pitch_x / 2 + 4.0
+    resistor_top = snap((load_y - load_pitch_y / 2 + load_top + resistor.y1 - resistor.y0) / 2)
+    pins = block.resistor(kit, load_resistor, ["load", "out"], "vss", resistor_x, resistor_top)
+    block.channel(pins, max(resistor_top, load_top))
     block.spines()
     return block
 
