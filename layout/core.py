@@ -26,8 +26,11 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY_RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 
+# Fold xrl into 32 segments so that it stands as tall as xcl. Every segment adds its own
+# contact resistance, which puts the drawn resistor 1.8 % above the schematic's single device.
 LOAD_RESISTOR_LENGTH = 1100.0
 LOAD_RESISTOR_SEGMENTS = 32
+
 SIZES = ["ota_pair_w", "ota_pair_l", "ota_ncas_w", "ota_ncas_l", "ota_load_w", "ota_load_l",
          "ota_pcas_w", "ota_pcas_l", "ota_tail_fingers", "fb_c1_units"]
 

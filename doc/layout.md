@@ -10,7 +10,7 @@ Each transistor is drawn with its own guard ring. nfet rings are tied to vss, an
 
 The OTA's input pair is split into four halves a device (25/6 um each). They are placed ABBA over BAAB, with a full-size dummy at each row end and a row of short dummies above and below, all tied to vss. The cascodes (xm3/xm4, xm7/xm8) and the loads (xm5/xm6) stand side by side as pairs, and the tail is drawn as two 10-finger halves.
 
-In `feedback`, each input side is an array of 10 x 10 um cap_mim_m3_1 units. C1 has 105 units around the C2 unit in the middle, and a ring of dummy units surrounds them. The spare inner places sit on the row that is farthest from the top-plate line. The non-inverting side is upright below the pseudo-resistor row, and the inverting side is its mirror image above it, so both summing nodes are short. The six pseudo-resistors stand side by side between the arrays, the inverting stack mirrored so that both summing-node terminals meet in the middle of the row. A dummy nfet at the row end taps the substrate to vss with its ring. The load capacitor xcl is placed above the inverting side.
+In `feedback`, each input side is an array of 10 x 10 um cap_mim_m3_1 units. C1 has 105 units around the C2 unit in the middle, and a ring of dummy units surrounds them. The spare inner places sit on the row that is farthest from the top-plate line. The non-inverting side is upright below the pseudo-resistor row, and the inverting side is its mirror image above it, so both summing nodes are short. The six pseudo-resistors stand side by side between the arrays, the inverting stack mirrored so that both summing-node terminals meet in the middle of the row. A dummy nfet at the row end taps the substrate to vss with its ring. The load capacitor xcl is placed above the inverting side, with the load resistor xrl beside it. xrl joins out to xcl's top plate (net load), and its guard ring is tied to vss.
 
 | wire | layer | route |
 |---|---|---|
@@ -46,6 +46,8 @@ The planted fault tests/faults/ota_pair_drain_crossed.patch wires two halves of 
 ## Special cases
 
 The generator draws a MIM capacitor of at most 30 um a side, so xcl (35 x 35 um in the schematic) is drawn as four 17.5 x 17.5 um units with the same area. LVS compares MIM capacitors by area after parallel units are merged, so the single C1 and xcl devices of the schematic match the drawn units.
+
+xrl (1100 um of res_high_po_0p35) is drawn with the generator's own side-by-side segments, 32 of 34.375 um, which stand about as tall as xcl. The script joins them in series with metal1 at alternate ends, and LVS merges the series segments before it compares their length with the schematic. Each segment brings its own contact resistance, so the 32 extracted segments simulate to 1.245 MOhm at tt, 1.8 % above the 1.223 MOhm of the schematic's single device.
 
 Magic adds about 4.6 % between the plates of every unit. C1 and C2 are routed alike, so the extracted ratio stays near 104 against the 105 drawn units, and the rest is the C2 lane and the output wiring next to the top plates.
 
