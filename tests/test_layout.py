@@ -42,3 +42,36 @@ def test_array_holds_the_units_around_the_second_plate(units):
     column = layout[row].index("c2")
     assert abs(2 * row - (len(layout) - 1)) <= 1
     assert abs(2 * column - (len(layout[0]) - 1)) <= 1
+
+
+def resistor_cell(segments):
+    cell = core.gdstk.Cell("resistor")
+    cell.add(core.gdstk.rectangle((-0.5, -20.0), (-0.25, 20.0), layer=core.METAL1, datatype=core.DRAWING))
+    for index in range(segments):
+        x = 0.83 * index
+        for y0, y1 in ((17.1, 19.2), (-19.2, -17.1)):
+            cell.add(core.gdstk.rectangle((x - 0.125, y0), (x + 0.125, y1), layer=core.METAL1, datatype=core.DRAWING))
+    return cell
+
+
+def test_resistor_segments_join_in_series():
+    kit = core.Kit(None)
+    kit.cells["resistor"] = core.Resistor(resistor_cell(4))
+    block = core.Block("top", ["a", "b"])
+    pins = block.resistor(kit, "resistor", ["a", "b"], "vss", 0.0, 20.0)
+
+    # Check the guard and both free ends, which are the outer tops
+    assert [net for net, _, _ in pins] == ["vss", "a", "b"]
+    origin = 0.5
+    assert pins[1][1] == pytest.approx(origin)
+    assert pins[2][1] == pytest.approx(origin + 3 * 0.83)
+
+    # Check the bridges: 0-1 and 2-3 below, 1-2 above
+    boxes = [polygon.bounding_box() for polygon in block.cell.polygons if polygon.layer == core.METAL1]
+    bridges = sorted((round(box[0][0] - origin, 3), box[0][1] > 0) for box in boxes)
+    assert bridges == [(-0.125, False), (0.705, True), (1.535, False)]
+
+
+def test_odd_resistor_segments_stop_the_script():
+    with pytest.raises(SystemExit, match="segment ends"):
+        core.Resistor(resistor_cell(3))
