@@ -1,21 +1,34 @@
 # Settle switch release
 
-The two settle switches share one gate line. While settle is asserted the line is held at vdd, and the switches (xsm across C2 on the inverting side, xsp from the non-inverting summing node to vref) settle both summing nodes in a few microseconds. When settle falls, the line is not pulled down at once. It discharges through xrep, a diode-connected copy of the switch with the same body, so its current falls as about n U_T C_g / t and the switch resistance rises as t / (n C_g). With C_g near 1.6 C2 the product R(t) C2 stays near the time since the release began, and the summing nodes follow the loop while their noise is averaged instead of sampled. When record rises the line is pulled hard to vss, and it is pulled to vss from bias_en alone whenever the channel is powered down, so an aborted wake never leaves the switches half closed.
+The two settle switches share one gate line. While settle is asserted the line is held at vdd, and the switches (xsm across C2 on the inverting side, xsp from the non-inverting summing node to vref) settle both summing nodes in a few microseconds. When settle falls, the line is not pulled down at once. It discharges through xrep, a diode-connected copy of the switch with the same body, so its current falls as about n U_T C_g / t and the switch resistance rises in proportion to t / C_g. With C_g near C2 the product R(t) C2 stays near the time since the release began, and the summing nodes follow the loop while their noise is averaged instead of sampled. When record rises the line is pulled hard to vss, and it is pulled to vss from bias_en alone whenever the channel is powered down, so an aborted wake never leaves the switches half closed.
 
 ## Gate line
 
 | device | role |
 |---|---|
 | xup1, xup2 | pull the line to vdd while settle and bias_en are both high |
-| xcg | C_g, 308 fF of MIM between the line and vloc |
+| xcg | C_g, 192 fF of MIM between the line and vloc, to which the three gates add 3 to 5 fF |
 | xrep, xrsw | the replica and its connection, closed only while settle is low |
 | xcloc, xsample | vloc, the local copy of vref, sampled while settle is high |
 | xdn_off | pulls the line to vss while bias_en is low |
 | xdn_rec, xdn_set | pull the line to vss while record is high and settle is low |
 
-The replica carries tens of microamperes in the first 100 ns of a release. That current never reaches vref, because the replica's source sits on vloc and C_g's bottom plate is on vloc too, so the discharge circulates through C_g. Only the gates' own charge lands on vloc (0.97 pF), which moves it by about 4 mV. xsample opens on settle itself, one inverter delay before xrsw closes on settle_b, so the two never conduct together.
+The replica carries tens of microamperes in the first 100 ns of a release. That current never reaches vref, because the replica's source sits on vloc and C_g's bottom plate is on vloc too, so the discharge circulates through C_g. Only the gates' own charge lands on vloc (0.97 pF), which lifts it about 7 mV above vref at tt. xsample opens on settle itself, one inverter delay before xrsw closes on settle_b, so the two never conduct together.
 
 Note that the pull-up and pull-down devices are long or high-threshold on purpose. With minimum-length devices about 1 nA leaked into the line at ff_hot, more than the replica carries after 10 us, and the line stopped falling.
+
+## Matching
+
+The replica and both switches are drawn at 0.84/0.3, four times the minimum area at the same W/L, because the release relies on their subthreshold matching. A fixed-seed DC check was run in a scratch deck over 30 mismatch samples of the kit at tt (seeds 1 to 30, mismatch switch on). In each sample the replica was set to the current that gives 250 MOhm in the nominal switch, and both switches were read at the gate voltage that the replica then takes. The table gives the standard deviation of log10 of the resistance.
+
+| size | xsm against the replica | xsp against the replica | xsm against xsp |
+|---|---|---|---|
+| 0.42/0.15 | 0.36 | 0.38 | 0.35 |
+| 0.84/0.3 | 0.18 | 0.20 | 0.20 |
+
+A three-sigma pair now differs by a factor of about 4, where it differed by 11 at the minimum size.
+
+Note that the longer devices also changed the value of C_g that the release needs. The replica conducts with its gate voltage across drain and source, while the switches see almost none, so drain-induced barrier lowering lifts the replica's current above the switch's. For a switch at 250 MOhm the replica carries 235 pA at 0.42/0.15 and 149 pA at 0.84/0.3. The minimum devices therefore needed C_g near 1.6 C2, and the larger ones need it near C2. The switch's resistance with the line at vdd is 1.8 to 6.0 kOhm over the corners (6.0 kOhm at ss_hot), which puts its pole with C1 above 1.2 MHz.
 
 ## States
 
@@ -33,30 +46,48 @@ The benches settle for 72 us and release for 64 us, which the sequencer's releas
 
 The release bench (`python3 -m singlespike.release`, run by signoff as the command bench `release`) prints `release_noise_3sigma_mv`, which is an estimate. You can run it at one corner with `signoff sim signoff/singlespike.toml release --corner ss_cold`, or outside signoff with `python3 -m singlespike.release --corner ss_cold`. It takes about two CPU minutes a corner.
 
-The bench first runs settle-mode .noise at the summing-node charge probe and prints the share of each device group. It then lumps every significant contributor at one injection point, sized from that .noise run at the same corner:
+The bench first runs settle-mode .noise at the summing-node charge probe and prints the share of each device group. The drawn OTA's devices carry the extractor's names (x0, x1, ...), so its groups go by model: nfet_01v8_lvt is ota_pair, pfet_01v8_lvt is ota_loads (the loads and the pmos cascodes), and the rest is ota_other. The bench then lumps every significant contributor at one injection point:
 
-- the reference and pseudo_bias as a noise current into vref, so a filtered vref is followed without any change here,
-- the whole OTA as a noise voltage in series with its non-inverting input,
+- the reference and pseudo_bias as a noise current into vref, sized from a .noise run at vref in record mode, where the precharge switches are open as they are while releasing,
+- what settle mode adds to that at vref, as a noise current into the reference's vcopy, so the filters sample it when the precharge opens at the fall of settle and then hold it,
+- the whole OTA as a noise voltage in series with its non-inverting input, sized from the charge probe,
 - each settle switch as a noise current of 4kT g(t) across it, where g(t) comes from a copy of the switch at the gate line's voltage, scaled to the switch's own .noise density in settle mode.
 
-The seeded records are numpy's, shaped in frequency from these densities between 100 Hz and 2 MHz, so the decks set no ngspice seed and a mismatch sample keeps signoff's own draw. Every deck holds the same devices in the same order. The bench prints the ratio of each record's rms to its density (it fails beyond 10 %). Each of the 20 seeds runs a transient from the settle-mode operating point: 20 us of settling, the 64 us release, then record. The error is the output's mean difference from the noiseless run over the last microsecond, with the sources still running, and the figure is three times its rms. Slow noise frozen on the summing nodes is cancelled by the same noise carrying on, so the output is compared rather than the frozen charge. The figure also holds the ordinary recording noise at the output over that microsecond, which makes it somewhat pessimistic.
+With the precharge open, the reference puts about 17 uVrms on vref from 100 Hz to 7 kHz, against about 130 uVrms with it closed. Both figures are printed (`vref_record_inband_uvrms`, `vref_settle_inband_uvrms`).
 
-The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 1 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance.
+The seeded records are numpy's, shaped in frequency from these densities between 100 Hz and 2 MHz, so the decks set no ngspice seed and a mismatch sample keeps signoff's own draw. Every deck holds the same devices in the same order. Each source starts from its part below 10 kHz, because the transient's operating point holds the first value as if it had always been there. A fast first sample settled vcopy and vref millivolts away from their noiseless values, and the release froze the remainder (5.7 mV three sigma at ss_cold, against 2.3 mV once the start was fixed). The bench prints the ratio of each record's rms to its density (it fails beyond 10 %). Each of the 20 seeds runs a transient from the settle-mode operating point: 20 us of settling, the 64 us release, then record. The error is the output's mean difference from the noiseless run over the last microsecond, with the sources still running, and the figure is three times its rms. Slow noise frozen on the summing nodes is cancelled by the same noise carrying on, so the output is compared rather than the frozen charge. The figure also holds the ordinary recording noise at the output over that microsecond, which makes it somewhat pessimistic.
+
+The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 2 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance. The conductance is averaged over 1 us and read up to 50 ns before record rises, because the sense copies' gate currents ring from one time step to the next at picoamperes.
 
 ## Loop bench
 
-The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie from a bench source to the switches' own gate line, stepping it 10 mV down from vdd until the switch passes 1 GOhm. Every point from 10 kOhm up is counted, and `pm_release_deg` is the worst phase margin. A 1.1 MOhm poly resistor in series with the 2.45 pF load puts a zero near 60 kHz, which holds that margin above 45 degrees where it fell to 34 degrees near 6 MOhm without it. It lowers f_H at tt from 12.9 to 11.0 kHz.
+The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie from a bench source to the switches' own gate line, stepping it 10 mV down from vdd until the switch passes 1 GOhm. Every point from 10 kOhm up is counted, and `pm_release_deg` is the worst phase margin. A 1.1 MOhm poly resistor (xrl) in series with the 2.45 pF load puts a zero near 60 kHz, which holds that margin above 45 degrees where it fell to 34 degrees near 6 MOhm without it. It lowers f_H at tt from 12.9 to 11.0 kHz. Until xrl was drawn, the extracted feedback lacked it and the release margin at tt fell to about 33 degrees, so the loop bench must be run on a layout that holds xrl.
 
 ## Results
 
-Schematic, from `signoff sim signoff/singlespike.toml release --corner CORNER` and `... loop --corner CORNER`.
+The sign-off runs simulate the ota and feedback extracted from the drawn core, with xrl drawn, and the other blocks as schematics. They come from `signoff sim signoff/singlespike.toml release --corner CORNER -j 1` and `... loop --corner CORNER -j 1`. R C2 / t uses the corner's own C2, which the capacitor corner moves from 180 fF (ff) to 234 fF (ss).
 
-| corner | R at 64 us (MOhm) | R C2 / t | output step (mV) | vref disturbance (mV) | release noise, 3 sigma (mV) | release phase margin (deg) |
-|---|---|---|---|---|---|---|
-| tt | 265 | 0.85 to 1.00 | -0.09 | 1.57 | 2.31 | 60.8 |
-| ss_cold | 347 | 1.27 to 1.41 | -0.23 | 1.19 | 2.70 | 62.5 |
-| ss_hot | 264 | 0.94 to 1.05 | -0.11 | 1.36 | 2.52 | 63.9 |
-| ff_cold | 256 | 0.69 to 0.76 | +0.02 | 1.92 | 2.29 | 57.7 |
-| ff_hot | 212 | 0.58 to 0.65 | +0.03 | 2.14 | 2.59 | 58.9 |
+| corner | R at 64 us (MOhm) | R C2 / t | output step (mV) | output peak (mV) | vref disturbance (mV) | release noise, 3 sigma (mV) | release phase margin (deg) | settle phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 270 | 0.87 to 0.89 | -0.05 | 0.40 | 1.24 | 2.38 | 59.3 | 95.5 |
+| ss_cold | 277 | 0.97 to 1.02 | +0.07 | 0.21 | 0.76 | 2.51 | 58.8 | 95.6 |
+| ss_hot | 236 | 0.87 to 0.92 | +0.03 | 0.24 | 0.87 | 2.64 | 60.3 | 95.1 |
+| ff_cold | 284 | 0.80 to 0.82 | -0.16 | 0.75 | 1.77 | 2.20 | 58.2 | 95.5 |
+| ff_hot | 260 | 0.74 to 0.76 | -0.25 | 0.83 | 1.60 | 2.48 | 59.4 | 94.4 |
 
-vref's disturbance is a dip of a few nanoseconds as settle falls, and it is back within 0.1 mV after 100 ns. During the release the output stays within 0.7 mV of its recording level with no ringing. Opening the switches at once would freeze 11.5 to 15.5 mV three sigma (the .noise estimate of the same probe), so the tracked release gains a factor of about five.
+The same benches on the schematics alone (`--schematic`) give a release noise of 2.28 to 2.58 mV, release margins of 57.3 to 63.7 degrees and settle margins of 94.1 to 96.4 degrees. The recording margin is 100.3 to 104.6 degrees in both runs.
+
+vref's disturbance is a dip of a few nanoseconds as settle falls. It is back within 0.3 mV after 100 ns and stays within 0.25 mV for the rest of the release. During the release the output stays within 0.9 mV of its recording level with no ringing. Opening the switches at once would freeze 9.7 to 13.2 mV three sigma (the .noise estimate of the same probe), so the tracked release gains a factor of four to five. The reference carries 42 to 49 % of the settle-mode noise power at the charge probe, and the estimate keeps it.
+
+## Wake-up
+
+The wake-up bench runs the whole macro with the sequencer in d_cosim. Each figure is the later of the output settling within 5 mV and ready rising, and every run below ends at the ready edge. The first three rows come from `signoff sim signoff/singlespike.toml wakeup --corner CORNER --schematic -j 1` (with `--samples 0` at ss_cold and ff_hot), and the others from `make wake-cases CORNER=ss_cold` and `make wake-cases CORNER=ff_hot`, which always run on the schematics.
+
+| run | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|
+| 72 settle cycles, worse of two starts | 162.5 | 162.5 | 162.5 |
+| 8 mismatch samples, seeds of signoff | 162.5 in every sample | | |
+| settle clamp 48 | | 138.5 | 138.5 |
+| settle clamp 80 | | 170.5 | 170.5 |
+| wake aborted in settling, then a full wake | | 162.5 | 162.5 |
+| wake aborted in releasing, then a full wake | | 162.5 | 162.5 |
