@@ -563,8 +563,8 @@ def release_checks(sweep, c2, out_recording):
     gate = np.real(sweep.vector("v(xsw.gate)"))
     vref = np.real(sweep.vector("v(vref)"))
     out = np.real(sweep.vector("v(out)"))
-    # Average the conductance over 1 us, because the sense copies' gate currents ring from
-    # one time step to the next at picoamperes, and stop 50 ns before record rises
+    # Average the conductance over 1 us, because the sense copies' currents alternate from
+    # one time step to the next by picoamperes, and stop 50 ns before record rises
     centres = T_RELEASE + np.arange(2e-6, T_RELEASING - 0.5e-6 + 1e-9, 0.5e-6)
     conductance = np.array([mean_over(t, conductance, centre - 0.5e-6, min(centre + 0.5e-6, RELEASE_STOP))
                             for centre in centres])

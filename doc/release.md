@@ -44,7 +44,7 @@ The benches settle for 72 us and release for 64 us, which the sequencer's releas
 
 ## Release bench
 
-The release bench (`python3 -m singlespike.release`, run by signoff as the command bench `release`) prints `release_noise_3sigma_mv`, which is an estimate. You can run it at one corner with `signoff sim signoff/singlespike.toml release --corner ss_cold`, or outside signoff with `python3 -m singlespike.release --corner ss_cold`. It takes about two CPU minutes a corner.
+The release bench (`python3 -m singlespike.release`, run by signoff as the command bench `release`) prints `release_noise_3sigma_mv`, which is an estimate. You can run it at one corner with `signoff sim signoff/singlespike.toml release --corner ss_cold`, or outside signoff with `python3 -m singlespike.release --corner ss_cold`. It takes about three CPU minutes a corner.
 
 The bench first runs settle-mode .noise at the summing-node charge probe and prints the share of each device group. The drawn OTA's devices carry the extractor's names (x0, x1, ...), so its groups go by model: nfet_01v8_lvt is ota_pair, pfet_01v8_lvt is ota_loads (the loads and the pmos cascodes), and the rest is ota_other. The bench then lumps every significant contributor at one injection point:
 
@@ -57,11 +57,11 @@ With the precharge open, the reference puts about 17 uVrms on vref from 100 Hz t
 
 The seeded records are numpy's, shaped in frequency from these densities between 100 Hz and 2 MHz, so the decks set no ngspice seed and a mismatch sample keeps signoff's own draw. Every deck holds the same devices in the same order. Each source starts from its part below 10 kHz, because the transient's operating point holds the first value as if it had always been there. A fast first sample settled vcopy and vref millivolts away from their noiseless values, and the release froze the remainder (5.7 mV three sigma at ss_cold, against 2.3 mV once the start was fixed). The bench prints the ratio of each record's rms to its density (it fails beyond 10 %). Each of the 20 seeds runs a transient from the settle-mode operating point: 20 us of settling, the 64 us release, then record. The error is the output's mean difference from the noiseless run over the last microsecond, with the sources still running, and the figure is three times its rms. Slow noise frozen on the summing nodes is cancelled by the same noise carrying on, so the output is compared rather than the frozen charge. The figure also holds the ordinary recording noise at the output over that microsecond, which makes it somewhat pessimistic.
 
-The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 2 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance. The conductance is averaged over 1 us and read up to 50 ns before record rises, because the sense copies' gate currents ring from one time step to the next at picoamperes.
+The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 2 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance. The conductance is averaged over 1 us and read up to 50 ns before record rises, because the sense copies' currents alternate from one time step to the next by picoamperes.
 
 ## Loop bench
 
-The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie from a bench source to the switches' own gate line, stepping it 10 mV down from vdd until the switch passes 1 GOhm. Every point from 10 kOhm up is counted, and `pm_release_deg` is the worst phase margin. A 1.1 MOhm poly resistor (xrl) in series with the 2.45 pF load puts a zero near 60 kHz, which holds that margin above 45 degrees where it fell to 34 degrees near 6 MOhm without it. It lowers f_H at tt from 12.9 to 11.0 kHz. Until xrl was drawn, the extracted feedback lacked it and the release margin at tt fell to about 33 degrees, so the loop bench must be run on a layout that holds xrl.
+The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie from a bench source to the switches' own gate line, stepping it 10 mV down from vdd until the switch passes 1 GOhm. Every point from 10 kOhm up is counted, and `pm_release_deg` is the worst phase margin. A 1.1 MOhm poly resistor (xrl) in series with the 2.45 pF load puts a zero near 60 kHz, which holds that margin above 45 degrees where it fell to 34 degrees near 6 MOhm without it. It lowers f_H at tt from 12.9 to 11.0 kHz. The extracted loop run is only meaningful on a layout that holds xrl, which the drawn core does.
 
 ## Results
 
