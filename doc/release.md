@@ -77,7 +77,7 @@ The sign-off runs simulate the ota and feedback extracted from the drawn core, w
 
 The same benches on the schematics alone (`--schematic`) give a release noise of 2.28 to 2.58 mV, release margins of 57.3 to 63.7 degrees and settle margins of 94.1 to 96.4 degrees. The recording margin is 100.3 to 104.6 degrees in both runs.
 
-vref's disturbance is a dip of a few nanoseconds as settle falls. It is back within 0.3 mV after 100 ns and stays within 0.25 mV for the rest of the release. During the release the output stays within 0.9 mV of its recording level with no ringing. Opening the switches at once would freeze 9.7 to 13.2 mV three sigma (the .noise estimate of the same probe), so the tracked release gains a factor of four to five. The reference carries 42 to 49 % of the settle-mode noise power at the charge probe, and the estimate keeps it.
+vref's disturbance is a dip of a few nanoseconds as settle falls. It is back within 0.3 mV after 100 ns and stays within 0.25 mV for the rest of the release. During the release the output stays within 0.9 mV of its recording level with no ringing. The larger switches also double the kick that the hard pull-down gives vref when record rises. The vref bench (`signoff sim signoff/singlespike.toml vref --corner CORNER -j 1`, extracted) reads 0.40 to 0.71 mV against its 1 mV limit, worst at ff_cold. On the schematics at ff_cold it reads 0.83 mV, where the 0.42/0.15 switches gave 0.39 mV. Opening the switches at once would freeze 9.7 to 13.2 mV three sigma (the .noise estimate of the same probe), so the tracked release gains a factor of four to five. The reference carries 42 to 49 % of the settle-mode noise power at the charge probe, and the estimate keeps it.
 
 ## Wake-up
 
