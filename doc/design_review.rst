@@ -85,7 +85,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - R13
      - A linear or current-limited gate ramp takes the switch from 1 to 100 MOhm in 8.4 us at ss_cold and still freezes near 10 MOhm, and the 100 MOhm gate voltage moves 0.36 V between ss_cold and ff_hot.
      - Breaks release noise
-     - The shared settle gate line (308 fF of MIM) discharges through a diode-connected copy of the switch, so the switch resistance rises about as the time since the release began. A hard pull-down ends the release when record rises.
+     - The shared settle gate line (192 fF of MIM) discharges through a diode-connected copy of the switch, so the switch resistance rises about as the time since the release began. A hard pull-down ends the release when record rises.
      - The release bench prints the switch resistance at 64 us and R C2 / t over the release at every corner, FIG_RC2.
    * - R14
      - With an 80 us release, wake-up at a settle count of 160 is 267 us, and ready rises as settle falls, before the switches are open.
@@ -155,8 +155,8 @@ The change that added the record pin, the tracked release, the releasing state a
    * - C4
      - The replica and both settle switches are minimum devices, and 60 tt mismatch pairs give a three-sigma resistance ratio of 6.2 at 250 MOhm.
      - Margin of the release in a share of parts
-     - FIG_C4
-     - FIG_C4COV
+     - The replica and both settle switches are 0.84/0.3 um, four times the area at the same W/L, and C_g is 192 fF with their gates.
+     - A 30-seed DC check at tt, made once outside the project, gave a standard deviation of log10 of the resistance ratio of 0.18 to 0.20 at this size against 0.35 to 0.38 at the minimum size. The release bench at every corner runs the resized devices. No committed bench repeats the matching check.
    * - C5
      - Once the settle gate line is internal, no bench can hold it at the fixed voltages that R15 asks for.
      - Settle stability over the release not shown
