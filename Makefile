@@ -62,7 +62,7 @@ corners: rtl cells layout
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
 
 # crossings of the supply range against the process corners, and of the passives
-CROSSING_BENCHES := startup ac noise loop cmrr supply function wakeup
+CROSSING_BENCHES := startup ac noise loop cmrr supply function wakeup vref release
 
 crossings: rtl cells layout
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_1v62

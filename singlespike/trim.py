@@ -16,7 +16,9 @@ CODES = tuple(range(16))
 DEFAULT_CODE = 8
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-SWEEP = "ac dec 20 1 200k"
+# The sweep starts at 0.1 Hz, because code 0 of a slow mismatch sample at 1.98 V put its
+# f_L near 1 Hz, below a sweep that started at 1 Hz.
+SWEEP = "ac dec 20 0.1 200k"
 TEMPLATE = Path("benches/trim.sp")
 CONFIGURATION = Path("signoff/singlespike.toml")
 RUN_TIMEOUT_S = 1800

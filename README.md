@@ -1,39 +1,40 @@
 # singlespike
 
-singlespike is one neural spike recording channel for SKY130 at 1.8 V. The electrode signal is coupled through C1 into a capacitive-feedback amplifier whose mid-band gain is C1/C2 (105 units of 200 fF against one) and whose low corner is set by MOS pseudo-resistors across C2. The amplifier is a single-ended telescopic cascode OTA. Its wide nfet_01v8_lvt input pair runs in weak inversion and its long, narrow pfet_01v8_lvt loads run in strong inversion, so the loads add under a fifth of the pair's noise. A pfet_01v8_lvt source follower drives the 1 pF sampling capacitor of an ADC. A beta-multiplier reference supplies every bias current and vref, and a SystemVerilog sequencer wakes the channel from power-down.
+singlespike is one neural spike recording channel for SKY130 at 1.8 V. The electrode signal is coupled through C1 into a capacitive-feedback amplifier whose mid-band gain is C1/C2 (105 units of 200 fF against one) and whose low corner is set by MOS pseudo-resistors across C2. The amplifier is a single-ended telescopic cascode OTA. Its wide nfet_01v8_lvt input pair runs in weak inversion and its long, narrow pfet_01v8_lvt loads (3.1/18 um) run in strong inversion, so the loads and their cascodes add about a tenth of the output noise. A pfet_01v8_lvt source follower drives the 1 pF sampling capacitor of an ADC. A beta-multiplier reference supplies every bias current and a filtered vref, and a SystemVerilog sequencer wakes the channel from power-down. The OTA and the feedback network are drawn from the kit's own device generators, and every bench simulates them extracted.
 
 ```
             electrode       channel
  in_p ──[Rs, Cdl]──[C1]──┬──[C2 ∥ Rps]──┐
                          └─(-)┌─────┐   │    ┌──────────┐
-                              │ ota ├───┴────┤  buffer  ├──► out ── 1 pF
-                         ┌─(+)└──▲──┘        └──────────┘
- in_n ──[Rs, Cdl]──[C1]──┴──[C2 ∥ Rps]── vref
-                                 │ iota        switches: settle across each Rps,
- ┌──────────────────┐ iota, ibuf,│             join between the summing nodes in power-down
- │ reference (beta  ├ ips, vref, ┴──► pseudo_bias (fl_trim[3:0]) ──► Rps gates
- │ multiplier, trim)│ vwell
+                              │ ota ├───┴─┬──┤  buffer  ├──► out ── 1 pF
+                         ┌─(+)└──▲──┘     │  └──────────┘
+ in_n ──[Rs, Cdl]──[C1]──┴──[C2 ∥ Rps]── vref     [Rl]──[CL] (f_H and the release zero)
+                                 │ iota
+ ┌──────────────────┐ iota, ibuf,│        switches: settle across each Rps with a tracked release,
+ │ reference (beta  ├ ips, vref, ┴──►     join between the summing nodes in power-down
+ │ multiplier, trim,│ vwell          pseudo_bias (fl_trim[3:0]) ──► Rps gates
+ │ filtered vref)   │
  └────────▲─────────┘
-          │ bias_en            settle
- ┌────────┴───────────────────────┴─────────────────────┐
- │ sequencer (SystemVerilog): clk, rst_n, wake ──► ready │
- └──────────────────────────────────────────────────────┘
+          │ bias_en          settle, record
+ ┌────────┴──────────────────────┴───────────────────────┐
+ │ sequencer (SystemVerilog): clk, rst_n, wake ──► ready  │
+ └────────────────────────────────────────────────────────┘
 ```
 
 ## Blocks
 
-| block | file | holds | supply current at tt |
-|---|---|---|---|
-| reference | circuits/reference.spice | weak-inversion beta multiplier on res_high_po, start-up injector, 3-bit trim, output mirrors, vref follower, power-down clamps of every bias line | 0.48 uA, with the currents it sends out |
-| ota | circuits/ota.spice | telescopic cascode with its bias branches | 2.07 uA |
-| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs, pseudo-resistor stacks, the 2.45 pF load that sets f_H | 0 |
-| pseudo_bias | circuits/pseudo_bias.spice | code-weighted replica that sets the pseudo-resistor gates, and the gate pull-off in power-down | within the reference's |
-| switches | circuits/switches.spice | settle switches across both pseudo-resistors, and the join between the summing nodes in power-down | 0 |
-| buffer | circuits/buffer.spice | pfet_01v8_lvt source follower with its body on its source | 0.4 uA |
-| channel, singlespike | circuits/channel.spice, circuits/singlespike.spice | the levels above | 3.0 uA |
-| sequencer | rtl/sequencer.sv | wake sequence behind a kit clock gate | in the power-down figure below |
+| block | file | holds | drawn | supply current at tt |
+|---|---|---|---|---|
+| reference | circuits/reference.spice | weak-inversion beta multiplier on res_high_po, start-up injector, 3-bit trim, output mirrors, vref follower fed from its own chain through two 2 pF pseudo-resistor filters with a precharge latch, power-down clamps of every unfiltered bias line | no | 0.73 uA, the rest of the total |
+| ota | circuits/ota.spice | telescopic cascode with its bias branches, common-centroid pair | yes | 2.17 uA |
+| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs with dummies, pseudo-resistor stacks, the 2.45 pF load behind 1.1 MOhm of res_high_po | yes | 0 |
+| pseudo_bias | circuits/pseudo_bias.spice | code-weighted replica that sets the pseudo-resistor gates, and the gate pull-off in power-down | no | within the reference's |
+| switches | circuits/switches.spice | settle switches with a shared gate line that discharges through a replica of the switch, the hard pull-down, and the join between the summing nodes in power-down | no | 0 |
+| buffer | circuits/buffer.spice | pfet_01v8_lvt source follower with its body on its source | no | 0.4 uA |
+| channel, singlespike | circuits/channel.spice, circuits/singlespike.spice | the levels above | | 3.3 uA |
+| sequencer | rtl/sequencer.sv | wake sequence behind a kit clock gate | flow only | in the power-down figure below |
 
-The currents come from the startup bench (the reference with its loads) and the noise bench (the OTA's branches) at tt, and their sum matches the supply bench's 5.40 uW. The macro `singlespike` has these ports.
+The OTA's current comes from the noise bench (its ground current), the total from the supply bench (3.30 uA, 5.94 uW at tt), and the reference's share is what remains after the OTA and the buffer. The macro `singlespike` has these ports.
 
 | pin | direction | meaning |
 |---|---|---|
@@ -41,11 +42,22 @@ The currents come from the startup bench (the reference with its loads) and the 
 | in_p, in_n | input | recording and reference electrodes, each through its own C1 |
 | out | output | buffered output for a 1 pF ADC sampling capacitor |
 | bias_en | input | from the sequencer: 1 runs the channel, 0 powers it down |
-| settle | input | from the sequencer: 1 closes the fast-settle switches |
+| settle | input | from the sequencer: 1 closes the fast-settle switches, and its fall starts the release |
+| record | input | from the sequencer's ready: 1 pulls the settle gates hard to vss and opens vref's precharge |
 | ib_trim2..0 | input | reference current trim, about 8 % a step, 100 nominal |
-| fl_trim3..0 | input | pseudo-resistor bias code, f_L roughly proportional to code + 1, 1000 nominal |
+| fl_trim3..0 | input | pseudo-resistor bias code, 1000 nominal |
 
-The sequencer (`sequencer` in rtl/sequencer.sv) takes clk, rst_n, wake and settle_cycles[7:0], and drives bias_en, settle and ready. It starts the bias, waits 24 cycles, closes the settle switches for settle_cycles (clamped to 48 to 160), then opens them and raises ready on the same edge.
+The sequencer (`sequencer` in rtl/sequencer.sv) takes clk, rst_n, wake and settle_cycles[7:0], and drives bias_en, settle and ready.
+
+| state | bias_en | settle | ready | length at 1 MHz |
+|---|---|---|---|---|
+| off | 0 | 0 | 0 | until wake, synchronized in 3 cycles |
+| starting | 1 | 0 | 0 | 24 cycles |
+| settling | 1 | 1 | 0 | settle_cycles, clamped to 48 to 80 |
+| releasing | 1 | 0 | 0 | 64 cycles |
+| recording | 1 | 0 | 1 | until wake falls |
+
+A falling wake or rst_n returns it to off within three cycles from any state. While releasing, the settle gate line discharges through a diode-connected copy of the switch, so the switch resistance rises about as fast as the summing nodes can follow and their noise is averaged rather than frozen. doc/release.md describes the release, and doc/layout.md the drawn core.
 
 ## Results
 
