@@ -13,7 +13,7 @@ import numpy as np
 
 from singlespike.measure import BOLTZMANN, ZERO_CELSIUS, MeasurementError, integrate_noise, read_wrdata, transfer_corners
 from singlespike import spice
-from singlespike.trim import (DEFAULT_CODE, TrimError, build_header, cells_netlist, code_bits, resolve_corner,
+from singlespike.trim import (DEFAULT_CODE, TrimError, cells_netlist, code_bits, corner_files,
                               signoff_conditions)
 
 BAND_HZ = (100.0, 7000.0)
@@ -724,13 +724,8 @@ def _signoff_mode(arguments):
 
 
 def _corner_mode(arguments):
-    corner = resolve_corner(arguments.corner, ".")
-    folder = Path(arguments.out or f"build/model/{corner.name}")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(build_header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text(kit_netlist("."))
+    corner, folder, header, netlist = corner_files(arguments.corner, arguments.out or f"build/model/{arguments.corner}",
+                                                   kit_netlist("."))
     print(f"model at {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
           f"res {corner.res}, cap {corner.cap}", flush=True)
     result = compare(header, netlist, folder, corner.vdd, corner.temp, arguments.fixture)

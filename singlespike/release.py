@@ -13,7 +13,7 @@ import numpy as np
 from singlespike import spice
 from singlespike.steering import LOAD_MODEL, PAIR_MODEL
 from singlespike.measure import BOLTZMANN, ZERO_CELSIUS, MeasurementError, integrate_noise, read_wrdata
-from singlespike.trim import TrimError, build_header, resolve_corner, signoff_conditions
+from singlespike.trim import TrimError, corner_files, signoff_conditions
 
 ELECTRODE = Path("benches/electrode.spice")
 RUN_TIMEOUT_S = 600
@@ -363,11 +363,7 @@ def _run(folder, name, text, temperature_c, vdd):
         raise ReleaseError(f"{name}.sp failed: {problems[0]}")
 
     # Check the corner's temperature and supply
-    temperatures = [float(found) for found in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
-    if not temperatures:
-        raise ReleaseError(f"{name}.sp ran no analysis")
-    if any(abs(temp - temperature_c) > 1e-6 for temp in temperatures):
-        raise ReleaseError(f"{name}.sp ran at {sorted(set(temperatures))} C, not {temperature_c:g} C")
+    spice.check_temperature(log, temperature_c, f"{name}.sp", ReleaseError)
     supply = printed(log, "vdd_v", name)
     if abs(supply - vdd) > 1e-6 * vdd:
         raise ReleaseError(f"{name}.sp ran at {supply:.4g} V, not {vdd:g} V")
@@ -607,13 +603,8 @@ def _signoff_mode(arguments):
 
 def _corner_mode(arguments):
     from singlespike.model import kit_netlist
-    corner = resolve_corner(arguments.corner, ".")
-    folder = Path(arguments.out or f"build/release/{corner.name}")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(build_header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text(kit_netlist("."))
+    corner, folder, header, netlist = corner_files(arguments.corner, arguments.out or f"build/release/{arguments.corner}",
+                                                   kit_netlist("."))
     print(f"release noise at {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C", flush=True)
     return report(estimate(header, netlist, folder, corner.vdd, corner.temp, arguments.electrode,
                            SEEDS[:arguments.seeds]))

@@ -170,6 +170,18 @@ def resolve_corner(name, root=".", vdd=None, temp=None, res=None, cap=None, seed
     return corner
 
 
+def corner_files(name, folder, netlist_text, seed=None):
+    """The corner, and its run folder with the corner's kit header and a cells netlist written in it."""
+    corner = resolve_corner(name, ".", seed=seed)
+    folder = Path(folder or f"build/{name}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(build_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text(netlist_text)
+    return corner, folder, header, netlist
+
+
 def cells_netlist(root="."):
     library = _configuration(root).get("library", {})
     cells, pattern = library.get("cells"), library.get("schematic")

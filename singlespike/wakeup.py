@@ -11,7 +11,7 @@ import numpy as np
 
 from singlespike import spice
 from singlespike.measure import MeasurementError, read_wrdata
-from singlespike.trim import TrimError, build_header, cells_netlist, resolve_corner, signoff_conditions
+from singlespike.trim import TrimError, cells_netlist, corner_files, signoff_conditions
 
 TEMPLATE = Path("benches/wakeup.sp")
 VVP = Path("build/rtl/sequencer.vvp")
@@ -266,13 +266,8 @@ def measure(header, netlist, template, folder, vdd, temp, root=".", timeline=Non
 
 
 def _corner_mode(options, timeline):
-    corner = resolve_corner(options.corner, ".", seed=options.seed)
-    folder = Path(options.out or f"build/wakeup/{corner.name}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(build_header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text(cells_netlist("."))
+    corner, folder, header, netlist = corner_files(options.corner, options.out or f"build/wakeup/{options.corner}",
+                                                   cells_netlist("."), options.seed)
     print(f"wake-up at {corner.name} from the schematics: {corner.vdd:g} V, {corner.temp:g} C", flush=True)
     return measure(header, netlist, options.template, folder, corner.vdd, corner.temp, ".", timeline)
 
