@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
+The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. A review of the first cut and of the plan's revision added R12 to R20, and a review of the release and vref change added C1 to C5. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - A sequencer clocked in power-down draws about 0.3 uA, and leakage alone reaches tens of nA at ff_hot. d_cosim draws no current, so the supply bench cannot see it.
      - Breaks power-down current
      - A kit clock gate (sky130_fd_sc_hd__dlclkp) opens on wake, so no flip-flop toggles while off. The power-down budget is 30 nA analog, 50 nA logic and 20 nA margin.
-     - The Icarus testbench checks that the gated clock is quiet while off (sequencer rows). The supply bench runs the routed sequencer as kit-cell transistors, off with its clock running, on the macro's supply: 6.6 to 60 nA in all at the five corners. Its clock power while recording is not in the active figure yet (listed in signoff/pending).
+     - The Icarus testbench checks that the gated clock is quiet while off (sequencer rows). The supply bench runs the routed sequencer as kit-cell transistors, off with its clock running, on the macro's supply: 6.8 to 61.3 nA in all at the five corners. Its clock power while recording is not in the active figure yet (listed in signoff/pending).
    * - R2
      - After a long power-down one summing node leaks away while the other holds, and the restoring step kicks one electrode by about 6 mV, which takes tens of ms to recover through 100 MOhm.
      - Breaks wake-up
@@ -25,38 +25,38 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - R3
      - settle_cycles of 0 releases the switches before the reference runs, and 255 releases them after 258 us.
      - Breaks wake-up for legal pin values
-     - The sequencer clamps the count to 48 to 160 cycles.
-     - The Icarus testbench runs 0, 47, 48, 72, 160, 161 and 255. The wake-up deck at 48 and 160 cycles has not been run yet.
+     - The sequencer clamps the count to 48 to 80 cycles, so that the releasing state still fits within 200 us.
+     - The Icarus testbench runs 0, 47, 48, 72, 79, 80, 81, 160 and 255. `make wake-cases` at 48 and 80 cycles gives 138.5 and 170.5 us at ss_cold and ff_hot (doc/runs.md).
    * - R4
      - A wake that aborts during settling joins the inverting summing node to an unbiased OTA output and moves it by 0.17 V.
      - Breaks wake-up
      - A 24-cycle starting state lets the bias come up before any settle switch closes, and the join switch equalizes the nodes in power-down.
-     - The Icarus testbench aborts a wake at every cycle of starting and settling. The transistor run with a 2 us wake pulse before a full wake has not been made yet.
+     - The Icarus testbench aborts a wake at every cycle of starting and settling. `make wake-cases` runs a wake aborted in settling (cycle 60), then a full wake, on transistors at ss_cold and ff_hot: 162.5 us (doc/runs.md).
    * - R5
      - A start-up test against the final value passes a reference that never started, and its 20 us budget leaves no margin.
      - No detection of a dead start
      - The start-up target is the current of an operating point of the started core, and a run that never reaches it gives no figure.
-     - Startup bench at every corner (10.3 to 11.8 us), and the planted fault startup_injector_disarmed, which the startup row catches.
+     - Startup bench at every corner with the real loads (11.8 to 14.7 us), and the planted fault startup_injector_disarmed, which the startup row catches.
    * - R6
      - With pfet_01v8 (threshold near -1 V) neither the follower nor a strong-inversion load has headroom at ss_cold and 1.62 V.
      - Breaks gain and function at 1.62 V
      - Every PMOS in the signal path is pfet_01v8_lvt, and vref sits near 0.6 V.
-     - ``make size`` checks 50 mV of saturation margin on every biased device at ss_cold and ss_hot (smallest 110 mV and 80 mV). The loop bench prints A_OL at every corner (73 dB or more).
+     - ``make size`` checks 50 mV of saturation margin on every biased device at ss_cold and ss_hot The ac bench lists every device at every corner, and the own row saturation_margin holds 50 mV (72.3 mV or more, see R20). The loop bench prints A_OL at every corner (74.1 dB or more).
    * - R7
      - An nfet_01v8 pair of 400 um2 gives about 5 uVrms of flicker noise, 6.0 uVrms in all and an NEF of 4.1.
      - Noise margin, NEF
      - nfet_01v8_lvt pair of 2 x 600 um2, sized from the flicker column of the tables.
-     - Noise bench at every corner (4.99 to 6.04 uVrms), NEF 3.49 at tt.
+     - Noise bench at every corner (4.43 to 5.16 uVrms), NEF 2.98 at tt.
    * - R8
      - A 15 % conductance mismatch between small pseudo-resistors holds CMRR near 62 dB at a 300 Hz low corner.
      - CMRR (stretch)
      - Each pseudo-resistor has 30 um2 of gate in three series devices.
-     - CMRR bench over 20 mismatch samples at tt (69.9 dB in the worst sample, so the stretch row misses narrowly). The run at code 1111 has not been made yet.
+     - CMRR bench over 20 mismatch samples at tt (69.77 dB in the worst sample, so the stretch row misses narrowly). The bench now also runs each sample at its trimmed code and keeps the worse figure. Code 1111 at tt gave 66.7 to 88.5 dB over 20 seeds of the command line (doc/runs.md).
    * - R9
      - A minimum nfet_01v8 settle switch at ss_cold puts a pole near 60 kHz inside a settle loop that crosses near 160 kHz.
      - Breaks settle-mode phase margin
-     - Equal nfet_01v8_lvt settle switches. A scratch operating point at ss_cold gives 8.6 kOhm of on-resistance, which puts the pole with C1 near 880 kHz against the loop bench's settle-mode crossover of 131 kHz.
-     - Loop bench in settle mode at every corner (94.9 degrees or more).
+     - Equal nfet_01v8_lvt settle switches, now 0.84/0.3 um for matching (C4). Their settle-mode resistance of 1.8 to 6.0 kOhm over the corners puts the pole with C1 above 1.2 MHz, over five times the loop bench's settle-mode crossover of 130 to 195 kHz.
+     - Loop bench in settle mode at every corner (94.4 degrees or more).
    * - R10
      - Clocked transients at five corners and eight mismatch samples take 38 to 71 minutes of CI on two cores.
      - CI time
@@ -66,7 +66,7 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - Finite loop gain costs 0.5 to 0.6 dB, which brings the ff_hot gain within 0.4 dB of its limit.
      - Gain margin
      - A_OL of at least 66 dB at ff_hot, and C1's unit count centres the typical gain.
-     - Loop bench (A_OL 75 dB at ff_hot) and ac bench at every corner (39.5 to 39.7 dB).
+     - Loop bench (A_OL 74.1 dB at ff_hot) and ac bench at every corner on the extracted core (39.47 to 39.72 dB).
    * - S1
      - The OTA's noise while settling is frozen on the summing nodes when the settle switches open, and the output steps by about 117 times that charge error. Devices are silent in a transient, so the wake-up rows cannot see it.
      - Breaks wake-up in a share of wakes
@@ -75,28 +75,28 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
    * - S2
      - A wake-up bench that ends 0.3 ms after release cannot see an output error that grows over several R C2 from a slow electrode recovery.
      - Wake-up bench blind to a slow error
-     - The relaxed start now records for 16 ms after the wake edge, five R C2 at the specification's lowest low corner of 50 Hz, and the output must stay within 5 mV throughout. The bench runs at the default code, whose low corner is 68 Hz or more at every corner.
+     - The relaxed start now records for 16 ms after the wake edge, five R C2 at the specification's lowest low corner of 50 Hz, and the output must stay within 5 mV throughout. The bench runs at the default code, whose low corner is 64 Hz or more at every corner.
      - Wake-up bench at every corner and over 8 mismatch samples.
    * - R12
      - Opening the settle switches at once freezes 12 to 16 mV three-sigma at the output, 72 % of it reference noise through vref and 20 % the pair.
      - Breaks wake-up in a share of wakes
      - The settle switches open gradually through a replica that tracks the switch, and vref is filtered (R13, R17).
-     - The release bench at every corner: 20 seeded transients of the release, with noise sources sized from .noise, three sigma of the output error (own row release_noise, at most 4.5 mV), FIG_RELEASE. It is an estimate, and says so. It also prints the .noise breakdown by device group.
+     - The release bench at every corner: 20 seeded transients of the release, with noise sources sized from .noise, three sigma of the output error (own row release_noise, at most 4.5 mV), 2.20 to 2.64 mV, worst at ss_hot. Opening the switches at once would freeze 10.9 mV at tt by the same bench's .noise figure. At tt the reference carries 45 % of the settle-mode noise power at the summing nodes, the input pair 32 %, the loads 4 % and the switches 0.15 %. It is an estimate, and says so. It also prints the .noise breakdown by device group.
    * - R13
      - A linear or current-limited gate ramp takes the switch from 1 to 100 MOhm in 8.4 us at ss_cold and still freezes near 10 MOhm, and the 100 MOhm gate voltage moves 0.36 V between ss_cold and ff_hot.
      - Breaks release noise
      - The shared settle gate line (192 fF of MIM) discharges through a diode-connected copy of the switch, so the switch resistance rises about as the time since the release began. A hard pull-down ends the release when record rises.
-     - The release bench prints the switch resistance at 64 us and R C2 / t over the release at every corner, FIG_RC2.
+     - The release bench prints the switch resistance at 64 us and R C2 / t over the release at every corner, 236 to 284 MOhm at 64 us, and R C2 / t of 0.74 to 1.02.
    * - R14
      - With an 80 us release, wake-up at a settle count of 160 is 267 us, and ready rises as settle falls, before the switches are open.
      - Breaks wake-up for legal pin values
      - The sequencer has a releasing state of 64 cycles before ready, and settle_cycles is clamped to 48 to 80. The wake-up figure runs to the later of the output's entry into its band and the rise of ready, the threshold comes from the corner's supply, and settle must have risen and fallen first.
-     - Icarus testbench over settle counts 0, 47, 48, 72, 79, 80, 81, 160 and 255, with an abort and a reset in every cycle of releasing. Wake-up bench at every corner (FIG_WAKE). `make wake-cases` at 48 and 80 cycles, recorded in doc/runs.md.
+     - Icarus testbench over settle counts 0, 47, 48, 72, 79, 80, 81, 160 and 255, with an abort and a reset in every cycle of releasing. Wake-up bench at every corner (162.5 us at every corner and in each of 8 mismatch samples, ending at the rise of ready). `make wake-cases` at 48 and 80 cycles, recorded in doc/runs.md.
    * - R15
      - While the switch passes 0.7 to 35 MOhm, the settle loop's phase margin falls to 31 to 40 degrees.
      - Settle stability not shown
      - A 1.1 MOhm poly resistor in series with the 2.45 pF load puts a zero near 60 kHz.
-     - Loop bench with the gate line held at fixed voltages from 10 kOhm to 1 GOhm of switch resistance, own row phase_margin_release at 45 degrees (FIG_PMREL).
+     - Loop bench with the gate line held at fixed voltages from 10 kOhm to 1 GOhm of switch resistance, own row phase_margin_release at 45 degrees (58.2 to 60.3 degrees, worst at ff_cold).
    * - R16
      - A wake aborted during a current-limited release leaves the settle gates part-way, so the next wake repeats R4.
      - Breaks wake-up after an aborted wake
@@ -106,22 +106,22 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - vref carries 129 uVrms from 100 Hz to 7 kHz with about 380 kOhm of source impedance, nearly all vwell's noise.
      - Release noise, and sixteen channels share it
      - The follower's gate comes from its own 200 nA copy of the vwell chain through a long pseudo-resistor and 2 pF, and the sink gates from their own diode line through a second filter. A latch precharges both from the wake until settle falls. The filtered nodes carry no clamp, and the follower is switched off in its drain.
-     - The noise bench prints vref's integrated noise at every corner (FIG_VREF). The vref bench holds vref within 1 mV of its recording point from the end of releasing (own row vref_settling).
+     - The noise bench prints vref's integrated noise at every corner (16.1 to 17.4 uVrms, against 133 uVrms before the filters; vref_settling 0.40 to 0.71 mV). The vref bench holds vref within 1 mV of its recording point from the end of releasing (own row vref_settling).
    * - R18
      - The 1.05/6 um loads give 41 % of the pair's noise power in flicker.
      - Noise margin, NEF
      - `make size` picks the shortest load length whose flicker stays within 5 % of the pair's in-band noise power, 3.1/18 um.
-     - The noise bench prints gm_load/gm_pair and the share of the loads and their cascodes in the amplifier's output noise at every corner (FIG_STEER). NEF at tt (FIG_NEF).
+     - The noise bench prints gm_load/gm_pair and the share of the loads and their cascodes in the amplifier's output noise at every corner (gm_load/gm_pair 0.16 to 0.19, and 8.7 to 13.0 % of the output noise from the loads and their cascodes). NEF at tt (2.98).
    * - R19
      - The start-up bench loads the reference with three stand-in diodes.
      - Start-up margin not shown
      - The bench loads the reference with the real ota, pseudo_bias and buffer.
-     - Startup bench at every corner (FIG_START).
+     - Startup bench at every corner (11.8 to 14.7 us, worst at ss_cold).
    * - R20
      - The smallest saturation margin is printed nowhere, and `make size` checks only the slow corners.
      - Headroom not watched at the fast corners
      - The ac bench lists every device's operating point and prints the smallest margin with its device.
-     - Own row saturation_margin at 50 mV at every corner (FIG_SAT).
+     - Own row saturation_margin at 50 mV at every corner (72.3 to 128.6 mV, the input pair at ff_hot the closest).
 
 Review of the release and vref change
 -------------------------------------

@@ -61,44 +61,56 @@ A falling wake or rst_n returns it to off within three cycles from any state. Wh
 
 ## Results
 
-Every figure below comes from the schematic on transistors (no layout is drawn yet), from the `signoff run signoff/singlespike.toml` of the clean-clone CI run recorded at the end of this file. It covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them.
+Every figure below comes from the `signoff run` of the clean-clone CI run recorded at the end of this file. Every bench simulates the ota and feedback cells extracted from the drawn core (capacitance only) and the reference, pseudo_bias, switches and buffer as schematics. signoff labels a row "on the schematic" while any block is still a schematic, so its own report says "met on the schematic" for these rows too. The run covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them. All three configurations ended SIGNOFF PASS.
 
 | row | limit | least | greatest | worst at |
 |---|---|---|---|---|
-| gain at 1 kHz, electrode to output (dB) | 38.5 to 40.5 | 39.47 | 39.68 | tt |
-| input noise, 100 Hz to 7 kHz (uVrms) | at most 8 | 4.99 | 6.04 | ff_hot |
-| low corner, trimmed code held (Hz) | 50 to 250 | 98.1 | 123.6 | ss_cold |
-| high corner into 1 pF (Hz) | at least 7000 | 11281 | 15448 | ss_cold |
-| wake-up, worse of two starts (us) | at most 200 | 98.3 | 98.3 | tt |
-| wake-up over 8 mismatch samples (us) | at most 200 | 98.3 | 98.3 | tt |
-| power-down current, with the sequencer as kit cells (nA) | at most 100 | 6.6 | 60.1 | ff_hot |
-| active power at tt (uW) | at most 9.5 | 5.40 | 5.40 | tt |
+| gain at 1 kHz, electrode to output (dB) | 38.5 to 40.5 | 39.47 | 39.72 | tt |
+| input noise, 100 Hz to 7 kHz (uVrms) | at most 8 | 4.43 | 5.16 | ff_hot |
+| low corner, trimmed code held (Hz) | 50 to 250 | 98.6 | 114.8 | ss_cold |
+| high corner into 1 pF (Hz) | at least 7000 | 7952 | 12781 | ss_cold |
+| wake-up, worse of two starts (us) | at most 200 | 162.5 | 162.5 | every corner |
+| wake-up over 8 mismatch samples (us) | at most 200 | 162.5 | 162.5 | every sample |
+| power-down current, with the sequencer as kit cells (nA) | at most 100 | 6.8 | 61.3 | ff_hot |
+| active power at tt (uW) | at most 9.5 | 5.94 | 5.94 | tt |
 | tone gain after a sequenced wake-up, tt (dB) | 38.5 to 40.5 | 39.61 | 39.61 | tt |
-| tone gain after a sequenced wake-up (dB) | 38.5 to 40.5 | 39.41 | 39.71 | ff_cold |
-| phase margin, recording (deg) | at least 60 | 90.7 | 92.3 | ff_cold |
-| phase margin, settle switches closed (deg) | at least 45 | 94.9 | 95.8 | ff_hot |
-| reference start-up (us) | at most 20 | 10.3 | 11.8 | ss_cold |
-| model against transistors, integrated noise (%) | at most 10 | 0.38 | 2.46 | ff_hot |
+| tone gain after a sequenced wake-up (dB) | 38.5 to 40.5 | 39.41 | 39.63 | ff_cold |
+| phase margin, recording (deg) | at least 60 | 101.1 | 103.1 | ff_cold |
+| phase margin, settle switches closed (deg) | at least 45 | 94.4 | 95.6 | ff_hot |
+| reference start-up with its real loads (us) | at most 20 | 11.8 | 14.7 | ss_cold |
+| model against transistors, integrated noise (%) | at most 10 | 1.19 | 3.40 | ss_hot |
 | sequencer testbench failures, unknown outputs | 0 | 0 | 0 | |
-| sequencer slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | 0.213 | 0.694 | fast |
+| sequencer slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | 0.229 | 0.736 | fast |
 | sequencer DRC violations after routing | 0 | 0 | 0 | |
-| CMRR at 1 kHz, 20 mismatch samples (dB, stretch) | at least 70 | 69.9 | 82.8 | tt |
-| NEF at tt (stretch) | at most 3.5 | 3.49 | 3.49 | tt |
-| low corner at the default code (Hz, printed) | | 68.2 | 229.4 | |
-| release noise estimate, three sigma (mV, own row) | at most 4.5 | 12.0 | 16.2 | ff_hot |
+| CMRR at 1 kHz, 20 mismatch samples, default and trimmed code (dB, stretch) | at least 70 | 69.77 | 90.2 | tt |
+| NEF at tt (stretch) | at most 3.5 | 2.98 | 2.98 | tt |
+| low corner at the default code (Hz, printed) | | 64.1 | 214.6 | |
+| release noise estimate, three sigma (mV, own row) | at most 4.5 | 2.20 | 2.64 | ss_hot |
+| phase margin over the release, 10 kOhm to 1 GOhm (deg, own row) | at least 45 | 58.2 | 60.3 | ff_cold |
+| smallest saturation margin of every biased device (mV, own row) | at least 50 | 72.3 | 128.6 | ff_hot |
+| vref from the end of releasing (mV, own row) | at most 1 | 0.40 | 0.71 | ff_cold |
 
-The release noise row is the project's own. It estimates, from .noise in settle mode, the output step that noise frozen on the summing nodes gives when the settle switches open, which a noiseless transient cannot show. It is not met and stands in signoff/pending, with the drawn and extracted core, the datasheet, the layout fault and the logic's clock power while recording. The CMRR stretch row misses by 0.1 dB in one sample of 20. The gain and high corner rows ask for the extracted core, and are judged on the schematic until it is drawn.
+The drawn cells have their own configurations of kind analog, with DRC in KLayout and Magic, LVS and one row each at tt, ss_cold and ff_hot.
 
-Runs outside CI, at the crossings of the specification's ranges, are recorded in doc/runs.md. Design failures met on the way, with their causes and fixes, are in doc/failures.md, and the review of the plan is in doc/design_review.rst.
+| configuration | row | limit | worst | area |
+|---|---|---|---|---|
+| signoff/ota.toml | open-loop gain at 10 Hz (dB) | at least 66 | 71.1 | 24,587 um2 |
+| signoff/feedback.toml | C1/C2 from the extracted network | 99.7 to 105.9 | 104.3 | 68,135 um2 |
+
+The wake-up figure comes from a transient, in which ngspice's devices are silent, so it includes no noise. Every start ends at the rise of ready, 162.5 us after the wake edge with 72 settle cycles, because the output is already within its 5 mV band when the releasing state ends. The noise that the release freezes is estimated apart, by the release bench (20 seeded transients with sources sized from .noise, at every corner), and it stays within 2.64 mV three-sigma. The bench's printed figures at every corner include vref's noise (16.1 to 17.4 uVrms from 100 Hz to 7 kHz), gm_load/gm_pair (0.16 to 0.19), and the share of the loads and their cascodes in the amplifier's output noise (8.7 to 13.0 %).
+
+The CMRR stretch row misses by 0.23 dB in one sample of 20. Three items are still open and stand in signoff/pending: the logic's clock power while recording, the datasheet, and the model's wake-up settling, which still follows the first cut's sequence.
+
+Runs outside CI, at the crossings of the specification's ranges and at the settle clamps, are recorded in doc/runs.md. Design failures met on the way, with their causes and fixes, are in doc/failures.md, and the reviews are in doc/design_review.rst.
 
 ## Using it
 
-You need ngspice 45, Icarus Verilog, Yosys, OpenROAD-flow-scripts, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice 45, Magic and netgen with the sky130A PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD-flow-scripts, Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set up and run the benches at one corner:
 
 ```
-make rtl tables size
+make tables size layout
 make sim CORNER=tt
 ```
 
@@ -112,23 +124,29 @@ make check
 |---|---|
 | `make tables` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt over length and process into gm/ID, intrinsic gain, fT and flicker tables in build/tables |
 | `make size` | writes circuits/sizes.spice from the tables and checks 50 mV of saturation margin at ss_cold and ss_hot |
-| `make sim CORNER=tt`, `make corners` | every bench at one corner, or at all five |
+| `make layout` | draws ota and feedback into build/layout from the kit's Magic generators, with the sizes of circuits/sizes.spice |
+| `make sim CORNER=tt`, `make corners` | every bench at one corner, or at all five, on the extracted core |
 | `make mc` | the CMRR bench over 300 and the wake-up bench over 40 fixed-seed mismatch samples |
+| `make crossings` | the benches at ff, 70 C, 1.62 V and at ss, 0 C, 1.98 V, and the trim with the passives swapped |
 | `make trim CORNER=ss` | the production trim at 27 C and 1.8 V on a process corner, with f_L before and after |
-| `make check` | pytest, then `signoff run` on signoff/singlespike.toml, then the pending list |
+| `make wake-cases CORNER=ss_cold` | wake-ups at both settle clamps and after wakes aborted in settling and in releasing |
+| `make check` | the sizes rebuilt and compared, pytest, then `signoff run` on signoff/ota.toml, signoff/feedback.toml and signoff/singlespike.toml, then the pending list |
+
+`make trim`, `make wake-cases` and the command-line runs of the Python benches build their netlist from the schematics, while `make sim`, `make corners` and `make crossings` go through signoff and simulate the extracted core.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | circuits/ | one subcircuit a file, and sizes.spice written by `make size` |
+| layout/ | the gdstk script that draws the core, its Magic device list and the picture generator |
 | rtl/, tb/ | the sequencer and its Icarus testbench |
 | benches/ | ngspice decks, the electrode model, the test fixture and the bodies that the command benches fill in |
-| singlespike/ | Python: gm/ID tables, sizing, measurements, trim search, wake-up and tone measurements |
-| signoff/ | the configuration, the copied limits and the pending list |
+| singlespike/ | Python: gm/ID tables, sizing, measurements, trim search, model, release, CMRR, wake-up and tone measurements |
+| signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest, with tests/cases/ written here and tests/faults/ holding the planted patches |
-| doc/ | the design review table and the design failure notes |
+| doc/ | the design review table, the design failure notes, the recorded runs, the release and layout notes, and the layout picture |
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make check`, which builds the sequencer for Icarus and through the stock OpenROAD flow, runs pytest, then `signoff run` and prints signoff/pending. Its last run on a clean clone with an empty HOME took 6 min 46 s of wall time on 8 cores (34.6 CPU minutes) and ended SIGNOFF OPEN, with every failing item on the pending list.
+`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws the core, runs pytest, then `signoff run` on the three configurations, and prints signoff/pending. Its last run on a clean clone with an empty HOME took 14 min 15 s of wall time on 8 cores (82.6 CPU minutes). signoff/ota.toml, signoff/feedback.toml and signoff/singlespike.toml each ended SIGNOFF PASS.
