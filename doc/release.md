@@ -19,7 +19,7 @@ Note that the pull-up and pull-down devices are long or high-threshold on purpos
 
 ## Matching
 
-The replica and both switches are drawn at 0.84/0.3, four times the minimum area at the same W/L, because the release relies on their subthreshold matching. A fixed-seed DC check was run in a scratch deck over 30 mismatch samples of the kit at tt (seeds 1 to 30, mismatch switch on). In each sample the replica was set to the current that gives 250 MOhm in the nominal switch, and both switches were read at the gate voltage that the replica then takes. The table gives the standard deviation of log10 of the resistance.
+The replica and both switches are sized 0.84/0.3, four times the minimum area at the same W/L, because the release relies on their subthreshold matching. A fixed-seed DC check was run in a scratch deck over 30 mismatch samples of the kit at tt (seeds 1 to 30, mismatch switch on). In each sample the replica was set to the current that gives 250 MOhm in the nominal switch, and both switches were read at the gate voltage that the replica then takes. The table gives the standard deviation of log10 of the resistance.
 
 | size | xsm against the replica | xsp against the replica | xsm against xsp |
 |---|---|---|---|
