@@ -75,7 +75,7 @@ def worst(figures):
     return code, figures[code]
 
 
-def run(header, netlist, template, trim_template, folder, timeout, fixed_code=None):
+def run(header, netlist, template, trim_template, folder, timeout, fixed_code=None, temperature_c=None):
     folder = Path(folder)
 
     # Pick the trimmed code as the production trim does, unless one is given
@@ -91,6 +91,8 @@ def run(header, netlist, template, trim_template, folder, timeout, fixed_code=No
     log, problems = spice.run(folder, "cmrr", cmrr_deck(header, netlist, template, codes), timeout, CmrrError)
     if problems:
         raise CmrrError(f"ngspice: {problems[0]}")
+    if temperature_c is not None:
+        spice.check_temperature(log, temperature_c, "cmrr.sp", CmrrError)
     gains = read_results(log, codes)
     figures = {entry: cmrr_db(gains[entry]) for entry in codes}
     for entry in codes:
@@ -125,17 +127,13 @@ def main(argv=None):
 
     try:
         if arguments.corner:
-            corner = trim.resolve_corner(arguments.corner, seed=arguments.seed)
-            folder = Path(arguments.out or f"build/cmrr/{corner.name}")
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(trim.build_header(corner))
-            netlist = folder / "cells.spice"
-            netlist.write_text(trim.cells_netlist("."))
+            corner, folder, header, netlist = trim.corner_files(
+                arguments.corner, arguments.out or f"build/cmrr/{arguments.corner}", trim.cells_netlist("."), arguments.seed)
+            temperature_c = corner.temp
             print(f"cmrr at {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"
                   + (f", mismatch seed {corner.seed}" if corner.seed is not None else ""), flush=True)
         else:
-            trim.signoff_conditions(CmrrError)
+            _, temperature_c = trim.signoff_conditions(CmrrError)
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
             folder = Path(os.environ["SIGNOFF_DIR"])
             seed = os.environ.get("SIGNOFF_SEED", "")
@@ -143,7 +141,8 @@ def main(argv=None):
         for path in (header, netlist, arguments.template, arguments.trim_template):
             if not Path(path).is_file():
                 raise CmrrError(f"{path}: no such file")
-        run(header, netlist, arguments.template, arguments.trim_template, folder, arguments.timeout, arguments.code)
+        run(header, netlist, arguments.template, arguments.trim_template, folder, arguments.timeout, arguments.code,
+            temperature_c)
     except (CmrrError, TrimError, OSError) as error:
         print(f"cmrr: error: {error}", file=sys.stderr)
         return 1
