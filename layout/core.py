@@ -103,16 +103,21 @@ class Kit:
             self.cells[name] = kinds[model](cell) if model in kinds else Mos(cell, width)
 
 
+def guard_and_rest(cell):
+    """The tie point on the guard ring's metal1, which is the leftmost strip, and the other metal1 strips."""
+    rects = [polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL1, datatype=DRAWING)]
+    guard = min(rects, key=lambda rect: rect[0][0])
+    rest = [rect for rect in rects if rect is not guard]
+    return (snap((guard[0][0] + guard[1][0]) / 2), snap(guard[1][1] - 0.3)), rest
+
+
 class Mos:
     """A generated transistor and the metal1 strips of its terminals."""
 
     def __init__(self, cell, width):
         self.cell = cell
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
-        rects = [polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL1, datatype=DRAWING)]
-        guard = min(rects, key=lambda rect: rect[0][0])
-        rest = [rect for rect in rects if rect is not guard]
-        self.guard = (snap((guard[0][0] + guard[1][0]) / 2), snap(guard[1][1] - 0.3))
+        self.guard, rest = guard_and_rest(cell)
         self.gates = sorted((snap((rect[0][0] + rect[1][0]) / 2), snap((rect[0][1] + rect[1][1]) / 2))
                             for rect in rest if rect[0][1] > width / 2)
         strips = sorted(rect for rect in rest if abs(rect[0][1] + rect[1][1]) < 1e-6)
@@ -139,10 +144,7 @@ class Resistor:
     def __init__(self, cell):
         self.cell = cell
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
-        rects = [polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL1, datatype=DRAWING)]
-        guard = min(rects, key=lambda rect: rect[0][0])
-        rest = [rect for rect in rects if rect is not guard]
-        self.guard = (snap((guard[0][0] + guard[1][0]) / 2), snap(guard[1][1] - 0.3))
+        self.guard, rest = guard_and_rest(cell)
         self.tops = sorted([[snap(value) for value in corner] for corner in rect] for rect in rest if rect[0][1] > 0)
         self.bottoms = sorted([[snap(value) for value in corner] for corner in rect] for rect in rest if rect[1][1] < 0)
         if len(self.tops) != len(self.bottoms) or len(self.tops) % 2:
