@@ -58,9 +58,9 @@ bsg sense_g 0 v=v(xsw.gate)
 bsd sense_d 0 v=v(vref)+1m
 bss sense_s 0 v=v(vref)
 vsense sense_d sense_dm 0
-xsense sense_dm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsense sense_dm sense_g sense_s 0 settle_switch
 vzero sense_s sense_zm 0
-xzero sense_zm sense_g sense_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xzero sense_zm sense_g sense_s 0 settle_switch
 
 .control
 set num_threads=1

@@ -1,10 +1,16 @@
 * settle switches with a tracked release
 
+* one settle switch
+* The switches, their replica and the benches' copies of the switch all use this device.
+.subckt settle_switch drain gate source body
+xdevice drain gate source body sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four times the minimum area at the same W/L halves the mismatch that the replica must track; 5.0 kOhm at ss_cold puts its pole with C1 near 1.5 MHz, over five times the settle loop's crossover
+.ends settle_switch
+
 .subckt switches vdd vss sum_m sum_p out vref settle record bias_en
 
 * settle switches, equal so their charge is common mode
-xsm sum_m gate out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four times the minimum area at the same W/L halves the mismatch that the replica must track; 5.0 kOhm at ss_cold puts its pole with C1 near 1.5 MHz, over five times the settle loop's crossover
-xsp sum_p gate vref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matched to xsm
+xsm sum_m gate out vss settle_switch $ across C2 on the inverting side
+xsp sum_p gate vref vss settle_switch $ matched to xsm
 
 * control inverters
 xsip settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives three gates
@@ -22,7 +28,7 @@ xup2 gate bias_en_b up vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0
 xcg gate vloc sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 192 fF, near C2 with the three gates' 3 to 5 fF; gives R C2 within 0.74 to 1.02 times the time since release at the five corners
 
 * tracking replica
-xrep gate gate rep vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same device and body as xsm and xsp, so its current follows the switch at every corner
+xrep gate gate rep vss settle_switch $ same device and body as xsm and xsp, so its current follows the switch at every corner
 xrsw rep settle_b vloc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ open while settling, where the replica would short the pull-up
 
 * local copy of vref, sampled while settling
