@@ -117,3 +117,27 @@ The OTA's non-inverting input had 29.6 fF to vss against 16.8 fF on the other, b
 ## Wake-up missed on the extracted core through vgps
 
 vgps falls from 1.35 to 0.49 V over the first 12 ms after a wake, and its 2.8 fF to sum_m alone ramped the output by about 1 mV/ms, which left it 10.2 mV off at 16 ms. vgps now runs midway between the two summing nodes (3.08 fF against 2.83 fF), so the ramp is common mode.
+
+## Release estimate missed at ss_cold and ss_hot after the reference was resized in it
+
+Sizing the reference's source from the filtered vref added a seeded source at the reference's own chain, mostly at 1 to 2 MHz. The transient's operating point held each source's first sample as a constant, which put that node about 4 mV off, and the release froze the difference (5.69 mV at ss_cold, 4.94 mV at ss_hot). Each source now starts from its part below 10 kHz, and the estimate is 2.2 to 2.6 mV at every corner.
+
+## R C2 / t read 1.5 at ff_cold from a noisy sense copy
+
+The bench reads the switch conductance from a copy of the switch, and that reading alternated by picoamperes from one time step to the next and jumped at the record edge. The check now averages over 1 us and stops 50 ns before record rises.
+
+## Larger settle switches opened too fast
+
+At 0.84/0.3 the switches and their replica have much less drain-induced barrier lowering than at minimum size, and R C2 / t fell to 0.42 to 0.65 with the old 308 fF. C_g was retuned to 192 fF. The larger switches also double the kick that the hard pull-down gives vref when record rises, which took the vref row at ff_cold from 0.39 to 0.71 mV against its 1 mV limit.
+
+## Pull-down devices counted as biased in the headroom row
+
+At ss_hot the settle gate line's pull-downs carry about 1.7 nA of the pull-ups' leakage while recording, over the row's 1 nA floor, and the row read -667 mV. They work in triode by intent, and the headroom row's list of such devices now names every driver of the gate line.
+
+## Trim search stopped on a code below its sweep
+
+In one mismatch sample at ss, 0 C, 1.98 V, code 0 put f_L near 1 Hz, where the sweep began, and the CMRR bench's trim search gave no figure. The sweep now starts at 0.1 Hz.
+
+## Circuit fault that no longer reached the simulation
+
+The planted pair-width slip edits the OTA's schematic, but once the OTA was drawn every bench simulated the extracted layout, so the noise row did not move. The slip is now caught by the OTA's LVS in signoff/ota.toml, and a second circuit fault (the buffer follower's body on vdd) fails the gain row of the channel.
