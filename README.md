@@ -149,4 +149,4 @@ make check
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws the core, runs pytest, then `signoff run` on the three configurations, and prints signoff/pending. Its last run on a clean clone with an empty HOME took 14 min 15 s of wall time on 8 cores (82.6 CPU minutes). signoff/ota.toml, signoff/feedback.toml and signoff/singlespike.toml each ended SIGNOFF PASS.
+`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws the core, runs pytest, then `signoff run` on the three configurations, and prints signoff/pending. Its last run on a clean clone with an empty HOME took 13 min 56 s of wall time on 8 cores (82.0 CPU minutes). signoff/ota.toml, signoff/feedback.toml and signoff/singlespike.toml each ended SIGNOFF PASS.
