@@ -36,8 +36,8 @@ xbf1 f1 0 0 vdrv vdrv fl_trim1 sky130_fd_sc_hd__buf_2
 xbf0 f0 0 0 vdrv vdrv fl_trim0 sky130_fd_sc_hd__buf_2
 
 * macro opened at the ota output
-xref vdd 0 bias_en settle record ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference
-xps vdd 0 bias_en ips fl_trim3 fl_trim2 fl_trim1 fl_trim0 vref vwell vgps pseudo_bias
+xref vdd 0 bias_en settle record ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell hold reference
+xps vdd 0 settle hold ips fl_trim3 fl_trim2 fl_trim1 fl_trim0 vref vref vwell vgps pseudo_bias
 xota vdd 0 sum_p sum_m amp_o iota ota
 vinj amp amp_o dc 0 ac 0
 iinj 0 amp dc 0 ac 0

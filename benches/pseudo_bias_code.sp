@@ -6,9 +6,13 @@
 
 * supplies and bias, as the reference gives them
 vdd vdd 0 {vdd}
-ven bias_en 0 {vdd}
+vsettle settle 0 0
+vhold hold 0 0
 iips vdd ips dc 20n
 vref vref 0 dc 0.6
+
+* Feed the precharge replica from its own source, so i(vref) is the replica's alone
+vfeed vfeed 0 dc 0.6
 vwell vwell 0 dc 1.07
 
 * code bits, 1000 to start
@@ -17,7 +21,7 @@ vb3 fl_trim3 0 {b3*vdd}
 vb2 fl_trim2 0 {b2*vdd}
 vb1 fl_trim1 0 {b1*vdd}
 vb0 fl_trim0 0 {b0*vdd}
-xdut vdd 0 bias_en ips fl_trim3 fl_trim2 fl_trim1 fl_trim0 vref vwell vgps pseudo_bias
+xdut vdd 0 settle hold ips fl_trim3 fl_trim2 fl_trim1 fl_trim0 vref vfeed vwell vgps pseudo_bias
 
 .control
 set num_threads=1

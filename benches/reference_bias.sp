@@ -13,7 +13,7 @@ vtrim0 ib_trim0 0 0
 viota iota 0 dc 0.55
 vibuf ibuf 0 dc 0.9
 vips ips 0 dc 0.5
-xdut vdd 0 bias_en settle record ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference
+xdut vdd 0 bias_en settle record ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell hold reference
 
 * Guide the operating point to the started core
 .nodeset v(xdut.kick)=0 v(xdut.nbias)=0.5 v(xdut.pbias)={vdd-0.9}

@@ -18,13 +18,13 @@ xtrim1 trim1_in 0 0 vdd_cells vdd_cells ib_trim1 sky130_fd_sc_hd__buf_2 $ kit bu
 rtrim0 trim0_in 0 1k $ source impedance of the trim pad
 xtrim0 trim0_in 0 0 vdd_cells vdd_cells ib_trim0 sky130_fd_sc_hd__buf_2 $ kit buffer
 
-xref vdd 0 bias_en 0 0 ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell reference
+xref vdd 0 bias_en 0 0 ib_trim2 ib_trim1 ib_trim0 iota ibuf ips vref vwell hold reference
 
 * Load with the next stages
 * The OTA follows vref with its output on its inverting input, as in settle mode.
 viota iota iota_load 0 $ ammeter for the reference current
 xota vdd 0 vref amp amp iota_load ota
-xps vdd 0 bias_en ips fl_trim3 0 0 0 vref vwell vgps pseudo_bias
+xps vdd 0 0 hold ips fl_trim3 0 0 0 vref vref vwell vgps pseudo_bias
 xbuf vdd 0 amp out ibuf buffer
 rtrim3 vdd_cells trim3_in 1k $ source impedance of the trim pad
 xtrim3 trim3_in 0 0 vdd_cells vdd_cells fl_trim3 sky130_fd_sc_hd__buf_2 $ kit buffer, code 1000

@@ -7,18 +7,19 @@ from layout.draw import DEVICE_GAP, METAL3, METAL4, NFET, NFET_LVT, OUT, PFET, P
 # Split the long multi-finger devices into pieces of this many fingers, so rows stay near 250 um
 PIECE_FINGERS = 4
 
-# Interleave the code units symmetrically about the diode and the base unit, so every
-# weight has its centroid in the middle of the row.
-CODE_UNITS = ["d3", "d2", "d3", "d1", "d3", "d2", "d3", "ndiv", "d0", "vrep", "d3", "d2", "d3", "d1", "d3", "d2", "d3"]
+# Interleave the code units symmetrically about the base unit, so every weight has its
+# centroid in the middle of the row. The precharge replica's sinks follow the same pattern.
+CODE_UNITS = ["d3", "d2", "d3", "d1", "d3", "d2", "d3", "d0", "vgps", "d3", "d2", "d3", "d1", "d3", "d2", "d3"]
+PRECHARGE_UNITS = ["f3", "f2", "f3", "f1", "f3", "f2", "f3", "f0", "vfast", "f3", "f2", "f3", "f1", "f3", "f2", "f3"]
 
-# Place the 27 pmos units of the reference in mirrored pairs, with the odd ones out in
-# the middle: diode, feed, iota, ips and vwell.
-MIRROR_DRAINS = {"d": "pbias", "f": "nbias", "i": "iota", "p": "ips", "v": "vwell"}
-MIRROR_HALF = "difividifpiv"
+# Place the 22 pmos units of the reference in mirrored pairs, with the odd ones out in
+# the middle: diode and feed.
+MIRROR_DRAINS = {"d": "pbias", "f": "nbias", "i": "iota", "p": "ips"}
+MIRROR_HALF = "difiidifpi"
 
 
 def mirror_drains():
-    return [MIRROR_DRAINS[key] for key in MIRROR_HALF + "fdv" + MIRROR_HALF[::-1]]
+    return [MIRROR_DRAINS[key] for key in MIRROR_HALF + "fd" + MIRROR_HALF[::-1]]
 
 
 def segment_length(length, segments):
@@ -31,13 +32,16 @@ def segment_length(length, segments):
 def pseudo_bias(kit):
     names = {
         "diode": kit.mos(NFET, 0.5, 16, PIECE_FINGERS),
-        "unit": kit.mos(NFET, 0.5, 16),
-        "divider": kit.mos(PFET, 0.5, 16, PIECE_FINGERS),
-        "divider_unit": kit.mos(PFET, 0.5, 16),
+        "copy": kit.mos(NFET, 0.5, 16),
+        "boost": kit.mos(NFET, 0.5, 2, PIECE_FINGERS),
+        "divider": kit.mos(PFET, 0.5, 2, PIECE_FINGERS),
+        "code_diode": kit.mos(NFET, 0.5, 2, PIECE_FINGERS),
+        "unit": kit.mos(NFET, 0.5, 2),
+        "precharge_unit": kit.mos(NFET, 0.42, 8),
         "switch": kit.mos(NFET, 0.42, 4),
-        "pass": kit.mos(NFET, 0.42, 0.15),
-        "pull_up": kit.mos(PFET, 0.42, 0.5),
+        "small_switch": kit.mos(NFET, 0.42, 0.5),
         "replica": kit.mos(PFET_LVT, 0.5, 20),
+        "precharge_replica": kit.mos(PFET_LVT, 12.5, 2, PIECE_FINGERS),
     }
     return names
 
@@ -47,33 +51,44 @@ def alternate(first, second, count):
 
 
 def draw_pseudo_bias(kit, names):
-    ports = ["vdd", "vss", "bias_en", "ips", "fl_trim3", "fl_trim2", "fl_trim1", "fl_trim0", "vref", "vwell", "vgps"]
-    order = ports + ["pdiv", "ndiv", "vrep", "mr1", "mr2", "d0", "d1", "d2", "d3"]
+    ports = ["vdd", "vss", "settle", "hold", "ips", "fl_trim3", "fl_trim2", "fl_trim1", "fl_trim0", "vref", "vfeed",
+             "vwell", "vgps"]
+    order = ports + ["pdiv", "ndiv", "boost", "vfast", "mr1", "mr2", "d0", "d1", "d2", "d3", "f0", "f1", "f2", "f3"]
     block = Block("pseudo_bias", ports, order, jog_short_gates=True)
     strips = PIECE_FINGERS + 1
 
-    # input diode, eight pieces around the one-finger copy
+    # input diode, eight pieces around the one-finger copy, and the boost
     diode = (names["diode"], alternate("vss", "ips", strips), "ips", "vss")
-    copy = (names["unit"], ["pdiv", "vss"], "ips", "vss")
-    rows = [[diode, diode, diode], [diode, copy, diode], [diode, diode, diode]]
+    copy = (names["copy"], ["pdiv", "vss"], "ips", "vss")
+    boost = (names["boost"], alternate("vss", "boost", strips), "ips", "vss")
+    rows = [[boost, diode, diode, diode, boost], [diode, copy, diode], [boost, diode, diode, diode, boost]]
 
-    # pmos divider, fourteen pieces around the one-finger copy
+    # pmos divider, fourteen pieces with the four pieces of its copy between them
     divider = (names["divider"], alternate("vdd", "pdiv", strips), "pdiv", "vdd")
-    divider_copy = (names["divider_unit"], ["ndiv", "vdd"], "pdiv", "vdd")
-    rows += [[divider] * 3, [divider] * 3, [divider, divider_copy, divider], [divider] * 3, [divider] * 3]
+    divider_copy = (names["divider"], alternate("vdd", "ndiv", strips), "pdiv", "vdd")
+    rows += [[divider, divider_copy, divider, divider, divider_copy, divider], [divider] * 6,
+             [divider, divider_copy, divider, divider, divider_copy, divider]]
 
-    # code units
-    rows.append([(names["unit"], [net, "vss"], "ndiv", "vss") for net in CODE_UNITS])
+    # code units between the halves of the code diode
+    code_diode = (names["code_diode"], alternate("vss", "ndiv", strips), "ndiv", "vss")
+    units = [(names["unit"], [net, "vss"], "ndiv", "vss") for net in CODE_UNITS]
+    rows.append([code_diode, code_diode, *units, code_diode, code_diode])
 
-    # code switches, gate pass and pull-up
-    switches = [(names["switch"], ["vrep", f"d{bit}"], f"fl_trim{bit}", "vss") for bit in range(4)]
-    rows.append(switches + [(names["pass"], ["vrep", "vgps"], "bias_en", "vss"),
-                            (names["pull_up"], ["vgps", "vdd"], "bias_en", "vdd")])
+    # precharge sinks
+    rows.append([(names["precharge_unit"], [net, "vss"], "ips", "vss") for net in PRECHARGE_UNITS])
+
+    # code switches, hold clamp, precharge switches and the precharge replica
+    switches = [(names["switch"], ["vgps", f"d{bit}"], f"fl_trim{bit}", "vss") for bit in range(4)]
+    precharge = [(names["small_switch"], ["vfast", f"f{bit}"], f"fl_trim{bit}", "vss") for bit in range(4)]
+    rows.append(switches + [(names["switch"], ["vgps", "vss"], "hold", "vss"),
+                            (names["small_switch"], ["pdiv", "boost"], "hold", "vss"),
+                            (names["small_switch"], ["vgps", "vfast"], "settle", "vss")] + precharge +
+                [(names["precharge_replica"], alternate("vfeed", "vfast", strips), "vfast", "vwell")])
 
     # Draw the replica as single 0.5/20 devices upright like the feedback stacks, the three
     # levels interleaved along each row.
-    levels = [("vrep", "mr1"), ("mr1", "mr2"), ("mr2", "vref")]
-    replica = [(names["replica"], [source, drain], "vrep", "vwell") for source, drain in levels]
+    levels = [("vgps", "mr1"), ("mr1", "mr2"), ("mr2", "vref")]
+    replica = [(names["replica"], [source, drain], "vgps", "vwell") for source, drain in levels]
     rows += [replica * 4 for _ in range(6)]
 
     block.rows(kit, rows)
@@ -84,8 +99,7 @@ def draw_pseudo_bias(kit, names):
 # Resistors of the reference: net at each end, schematic length, segments
 RESISTORS = [
     ("degen", "trim_a", 1118, 20), ("trim_a", "trim_b", 425, 8), ("trim_b", "trim_c", 212, 4), ("trim_c", "vss", 106, 2),
-    ("vref_source", "vref_a", 2971, 50), ("vref_a", "vref_b", 1131, 20), ("vref_b", "vref_c", 565, 10),
-    ("vref_c", "vss", 282, 6),
+    ("vref_source", "vref_a", 743, 20), ("vref_a", "vref_b", 283, 8), ("vref_b", "vref_c", 141, 4), ("vref_c", "vss", 71, 2),
     ("copy_source", "copy_a", 743, 20), ("copy_a", "copy_b", 283, 8), ("copy_b", "copy_c", 141, 4), ("copy_c", "vss", 71, 2),
 ]
 
@@ -98,7 +112,7 @@ def reference(kit):
         "sink_feed": kit.mos(PFET, 1, 4, 5),
         "lift": kit.mos(NFET_LVT, 5, 6),
         "copy_lift": kit.mos(NFET_LVT, 5, 6, 4),
-        "inject": kit.mos(NFET, 0.42, 16),
+        "inject": kit.mos(NFET, 0.42, 8),
         "trim": kit.mos(NFET, 1, 0.5),
         "copy_trim": kit.mos(NFET, 4, 0.5),
         "filter": kit.mos(PFET, 0.42, 10),
@@ -119,10 +133,10 @@ def reference(kit):
 
 def draw_reference(kit, names):
     ports = ["vdd", "vss", "bias_en", "settle", "record", "ib_trim2", "ib_trim1", "ib_trim0", "iota", "ibuf", "ips",
-             "vref", "vwell"]
+             "vref", "vwell", "hold"]
     # Put the switched nets at the foot of each channel and the filtered gates at its head, so
     # that the precharge edge reaches them through static tracks only
-    tracks = ["bias_en", "enable_n", "precharge_n", "settle", "record", "record_n", "seen", "seen_n", *ports,
+    tracks = ["bias_en", "enable_n", "precharge_n", "settle", "record", "record_n", "seen", *ports,
               "vcopy", "nsink", "filter_gate_mid", "filter_sink_mid", "follow_gate", "sink_gate"]
     block = Block("reference", ports, ports, quiet=["follow_gate", "sink_gate"], track_order=tracks,
                   jog_short_gates=True)
@@ -145,19 +159,21 @@ def draw_reference(kit, names):
     # copies for the follower's chain and the sinks, and the pmos switches
     copy = n("copy", ["vdd", "vcopy", "vdd", "vcopy", "vdd"], "pbias", "vdd")
     sink_feed = n("sink_feed", ["vdd", "nsink", "vdd", "nsink", "vdd", "nsink"], "pbias", "vdd")
-    copies = [sink_feed, copy, copy, copy, copy, copy, sink_feed, 3.0,
+    well = n("copy", ["vdd", "vwell", "vdd", "vwell", "vdd"], "pbias", "vdd")
+    copies = [sink_feed, well, copy, well, copy, well, copy, well, copy, well, copy, sink_feed, 3.0,
               n("supply", ["follow_drain", "vdd"], "enable_n", "vdd"), n("pclamp", ["pbias", "vdd"], "bias_en", "vdd"),
               n("pclamp", ["ibuf", "vdd"], "bias_en", "vdd")]
 
-    # Give the follower two units either side of the lift, so it copies the lift's gate-source voltage
+    # Give the follower a unit either side of the copy chain's lift, whose gate-source voltage it copies
     follow = n("lift", ["vref", "follow_drain"], "follow_gate")
     chains = [n("copy_lift", ["copy_source", "copy_core", "copy_source", "copy_core", "copy_source"], "copy_core"),
-              n("copy_lift", ["copy_core", "vcopy", "copy_core", "vcopy", "copy_core"], "vcopy"), 3.0,
-              follow, n("lift", ["vref_core", "vwell"], "vwell"), follow, n("lift", ["vref_source", "vref_core"], "vref_core")]
+              follow, n("copy_lift", ["copy_core", "vcopy", "copy_core", "vcopy", "copy_core"], "vcopy"), follow, 3.0,
+              n("copy_lift", ["vref_source", "vref_core", "vref_source", "vref_core", "vref_source"], "vref_core"),
+              n("copy_lift", ["vref_core", "vwell", "vref_core", "vwell", "vref_core"], "vwell")]
 
     # trim switches of the three chains, the injector's arm and the clamps
     trims = []
-    for prefix, device in (("trim", "trim"), ("vref", "trim"), ("copy", "copy_trim")):
+    for prefix, device in (("trim", "trim"), ("vref", "copy_trim"), ("copy", "copy_trim")):
         taps = [f"{prefix}_a", f"{prefix}_b", f"{prefix}_c", "vss"]
         trims += [n(device, [taps[index], taps[index + 1]], f"ib_trim{2 - index}") for index in range(3)]
     trims += [n("nclamp", [net, "vss"], "enable_n") for net in ("nbias", "iota", "ips", "vref", "vwell", "nsink")]
@@ -172,14 +188,14 @@ def draw_reference(kit, names):
 
     # enable inverter, precharge latch and gate
     nlogic = [n("nlogic", strips, gate) for strips, gate in (
-        (["enable_n", "vss"], "bias_en"), (["seen", "vss"], "enable_n"), (["seen", "vss"], "seen_n"),
-        (["seen_n", "vss"], "settle"), (["seen_n", "vss"], "seen"), (["record_n", "vss"], "record"),
-        (["precharge_n", "precharge_low1"], "seen_n"), (["precharge_n", "precharge_low1"], "settle"),
+        (["enable_n", "vss"], "bias_en"), (["seen", "vss"], "enable_n"), (["seen", "vss"], "hold"),
+        (["hold", "vss"], "settle"), (["hold", "vss"], "record"), (["hold", "vss"], "seen"), (["record_n", "vss"], "record"),
+        (["precharge_n", "precharge_low1"], "hold"), (["precharge_n", "precharge_low1"], "settle"),
         (["precharge_low1", "precharge_low2"], "bias_en"), (["precharge_low2", "vss"], "record_n"))]
     plogic = [n("plogic", strips, gate, "vdd") for strips, gate in (
-        (["enable_n", "vdd"], "bias_en"), (["seen_mid1", "vdd"], "enable_n"), (["seen", "seen_mid1"], "seen_n"),
-        (["seen_mid2", "vdd"], "settle"), (["seen_n", "seen_mid2"], "seen"), (["record_n", "vdd"], "record"),
-        (["precharge_mid", "vdd"], "seen_n"), (["precharge_n", "precharge_mid"], "settle"),
+        (["enable_n", "vdd"], "bias_en"), (["seen_mid1", "vdd"], "enable_n"), (["seen", "seen_mid1"], "hold"),
+        (["seen_mid2", "vdd"], "settle"), (["seen_mid3", "seen_mid2"], "record"), (["hold", "seen_mid3"], "seen"),
+        (["record_n", "vdd"], "record"), (["precharge_mid", "vdd"], "hold"), (["precharge_n", "precharge_mid"], "settle"),
         (["precharge_n", "vdd"], "bias_en"), (["precharge_n", "vdd"], "record_n"))]
 
     # Keep the start-up devices and the kick capacitor in one row, so that kick needs no spine.
