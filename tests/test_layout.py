@@ -80,7 +80,7 @@ def test_odd_resistor_segments_stop_the_script():
 def test_mirror_units_pair_about_the_middle():
     drains = bias.mirror_drains()
     counts = {net: drains.count(net) for net in set(drains)}
-    assert counts == {"pbias": 5, "nbias": 5, "iota": 10, "ips": 2, "vwell": 5}
+    assert counts == {"pbias": 5, "nbias": 5, "iota": 10, "ips": 2}
 
     # Check every group's centroid against the middle unit, within one pitch
     middle = (len(drains) - 1) / 2
@@ -96,14 +96,16 @@ def test_swapped_mirror_counts_follow_the_map(monkeypatch):
     assert (drains.count("iota"), drains.count("ips")) == (2, 10)
 
 
-def test_code_units_weigh_by_bit_and_share_a_centre():
-    units = bias.CODE_UNITS
-    assert [units.count(f"d{bit}") for bit in range(4)] == [1, 2, 4, 8]
-    assert units.count("vrep") == units.count("ndiv") == 1
+@pytest.mark.parametrize("units, prefix, base", [(bias.CODE_UNITS, "d", "vgps"), (bias.PRECHARGE_UNITS, "f", "vfast")])
+def test_code_units_weigh_by_bit_and_share_a_centre(units, prefix, base):
+    assert [units.count(f"{prefix}{bit}") for bit in range(4)] == [1, 2, 4, 8]
+    assert units.count(base) == 1
+
+    # Check the weights against the middle, the single unit within half a pitch
     middle = (len(units) - 1) / 2
     for bit in range(4):
-        places = [index for index, net in enumerate(units) if net == f"d{bit}"]
-        assert sum(places) / len(places) == middle
+        places = [index for index, net in enumerate(units) if net == f"{prefix}{bit}"]
+        assert abs(sum(places) / len(places) - middle) <= (0.5 if bit == 0 else 0.0)
 
 
 @pytest.mark.parametrize("length, segments, each", [(1118, 20, 55.9), (2971, 50, 59.42), (71, 2, 35.5)])
