@@ -10,6 +10,10 @@ from layout.draw import (DEVICE_GAP, NFET, NFET_LVT, OUT, PFET, PFET_LVT, ROOT, 
 LOAD_RESISTOR_LENGTH = 1100.0
 LOAD_RESISTOR_SEGMENTS = 32
 
+# xcl is 33.2 x 33.2 um in the schematic, above the generator's 30 um limit, so it is drawn as
+# four units of half its side with the same area, which LVS merges back into the one device.
+LOAD_CAPACITOR_SIDE = 33.2
+
 SIZES = ["ota_pair_w", "ota_pair_l", "ota_ncas_w", "ota_ncas_l", "ota_load_w", "ota_load_l",
          "ota_pcas_w", "ota_pcas_l", "ota_tail_fingers", "fb_c1_units"]
 
@@ -68,7 +72,7 @@ def draw_ota(kit, names):
 def feedback(kit, sizes):
     units = int(sizes["fb_c1_units"])
     unit = kit.mim(10, 10)
-    load_unit = kit.mim(17.5, 17.5)
+    load_unit = kit.mim(LOAD_CAPACITOR_SIDE / 2, LOAD_CAPACITOR_SIDE / 2)
     load_resistor = kit.resistor(LOAD_RESISTOR_LENGTH / LOAD_RESISTOR_SEGMENTS, LOAD_RESISTOR_SEGMENTS)
     pseudo = kit.mos(PFET_LVT, 0.5, 20)
     tap = kit.mos(NFET, 1, 1)

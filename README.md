@@ -39,7 +39,7 @@ singlespike is one neural spike recording channel for SKY130 at 1.8 V. The elect
 |---|---|---|---|---|
 | reference | circuits/reference.spice | weak-inversion beta multiplier on res_high_po, start-up injector, 3-bit trim, output mirrors, vref follower fed from its own chain through two 2 pF pseudo-resistor filters with a precharge latch, power-down clamps of every unfiltered bias line | layout/bias.py | 0.73 uA, the rest of the total |
 | ota | circuits/ota.spice | telescopic cascode with its bias branches, common-centroid pair | layout/core.py | 2.17 uA |
-| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs with dummies, pseudo-resistor stacks, the 2.45 pF load behind 1.1 MOhm of res_high_po | layout/core.py | 0 |
+| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs with dummies, pseudo-resistor stacks, the 2.22 pF load behind 1.1 MOhm of res_high_po | layout/core.py | 0 |
 | pseudo_bias | circuits/pseudo_bias.spice | code-weighted replica that sets the pseudo-resistor gates, and the gate pull-off in power-down | layout/bias.py | within the reference's |
 | switches | circuits/switches.spice | settle switches with a shared gate line that discharges through a replica of the switch, the hard pull-down, the sampled local vref (3.6 pF), 3.6 pF on vref against the record edge's kick, and the join between the summing nodes in power-down | layout/switches.py | 0 |
 | buffer | circuits/buffer.spice | pfet_01v8_lvt source follower with its body on its source | layout/buffer.py | 0.4 uA |

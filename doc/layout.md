@@ -92,7 +92,7 @@ The planted fault tests/faults/ota_pair_drain_crossed.patch wires two halves of 
 
 The bias cells draw their short devices another way, chosen by the block's jog_short_gates flag. The drawing helpers take the gate of such a device out on metal1 to a via 0.45 um beyond the outer strip, give its terminals 0.26 um pads, and widen the unused lower gate contact to the metal1 minimum area.
 
-The generator draws a MIM capacitor of at most 30 um a side, so xcl (35 x 35 um in the schematic) is drawn as four 17.5 x 17.5 um units with the same area. LVS compares MIM capacitors by area after parallel units are merged, so the single C1 and xcl devices of the schematic match the drawn units.
+The generator draws a MIM capacitor of at most 30 um a side, so xcl (33.2 x 33.2 um in the schematic) is drawn as four 16.6 x 16.6 um units with the same area. LVS compares MIM capacitors by area after parallel units are merged, so the single C1 and xcl devices of the schematic match the drawn units.
 
 xrl (1100 um of res_high_po_0p35) is drawn with the generator's own side-by-side segments, 32 of 34.375 um, which stand about as tall as xcl. The script joins them in series with metal1 at alternate ends, and LVS merges the series segments before it compares their length with the schematic. Each segment brings its own contact resistance, so the 32 extracted segments simulate to 1.245 MOhm at tt, 1.8 % above the 1.223 MOhm of the schematic's single device.
 
