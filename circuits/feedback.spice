@@ -19,7 +19,7 @@ xrpp2 rp1 vgps rp2 vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.14
 xrpp3 rp2 vgps vref vwell sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xrpm3
 
 * load that sets the upper corner
-xcl load vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.22 pF with the pair's gm sets f_H, near 10.6 kHz at tt and 8.5 kHz at ss_cold on the extracted core; cut 10 % from 2.45 pF rather than raising the tail 10 %, since f_H follows the load almost in full (+9.1 %) but the tail current only as about I^0.8 behind xrl, and more tail would also move the sized tail fingers, the pair's headroom and the power
+xcl load vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.22 pF with the pair's gm sets f_H, near 10.6 kHz at tt and 8.5 kHz at ss_cold on the extracted core; 10 % below the first 2.45 pF, because f_H spread 4 % over mismatch, and the load moves f_H in full where the tail current moves it as about I^0.8
 xrl out load vss sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 MOhm at tt puts a zero near 60 kHz, which holds the settle loop's margin while the switches release; it costs about 15 % of f_H
 
 .ends feedback

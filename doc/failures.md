@@ -212,4 +212,4 @@ With the hold margin raised to 0.25 ns, the flow's hold repair inserted two dlyg
 
 ## f_H held by 9 Hz in one mismatch sample at ss_cold
 
-The high corner read 7802 Hz at ss_cold, 11.5 % above its 7000 Hz limit, but over 20 fixed-seed mismatch samples of the extracted ac bench at ss_cold it spread from 7009 to 8221 Hz (mean 7617 Hz, sigma 308 Hz). f_H follows the input pair's current (correlation 0.997 over the samples, about as I^0.78), and that current spreads by 5 % one sigma, from iota's own mismatch (3.9 %) and the tail mirror's (3.4 %, 20 fingers on a single diode). The load capacitor xcl was cut 10 %, from 35 x 35 um (2.47 pF at tt) to 33.2 x 33.2 um (2.22 pF), drawn as four 16.6 um units, rather than raising the tail 10 %, which would have given only about 8 % through that power law and moved the pair's headroom and the sized tail. f_H at ss_cold is now 8515 Hz, the 20 samples lie from 7646 to 8993 Hz (mean 8317 Hz), and the row high_corner_mismatch holds every sample to the limit. The release zero moves up with the smaller load, but the release phase margin stays at 57.9 to 59.8 degrees over the five corners, and the release noise estimate at ff_hot is 2.45 mV against 2.40 mV in the last CI run.
+The high corner read 7802 Hz at ss_cold, but 20 fixed-seed mismatch samples of the extracted ac bench at ss_cold spread from 7009 to 8221 Hz. f_H follows the input pair's current, which iota's mismatch and the tail mirror spread by 5 % one sigma. The load capacitor xcl was cut 10 % to 2.22 pF (33.2 um a side), because a 10 % larger tail moves f_H only about 8 % through the 1.1 MOhm load resistor. `signoff sim signoff/singlespike.toml ac --corner ss_cold --samples 20` then gave 7646 to 8993 Hz on the extracted blocks, and the own row high_corner_mismatch holds every sample.
