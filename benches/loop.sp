@@ -46,11 +46,15 @@ xsw vdd 0 sum_m sum_p amp vref settle record bias_en switches
 xbuf vdd 0 amp out ibuf buffer
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
+* Start the reference's latch set, as in the releasing state, which the release sweep's
+* operating points with settle and record low cannot tell from the starting state
+.nodeset v(hold)=0
+
 * settle gate line held for the release sweep
 * The 1 Ohm tie overrides the replica on the switches' own gate line, and is open
 * outside the sweep.
-vhold hold 0 0
-rhold hold xsw.gate {hold_on ? 1 : 1e15}
+vgate_hold gate_hold 0 0
+rhold gate_hold xsw.gate {hold_on ? 1 : 1e15}
 
 * copy of the settle switch at the gate voltage, for its resistance
 * The copy at zero drain-source voltage takes out the junction leakage.
@@ -123,7 +127,7 @@ set r_start = 0
 set points = 0
 set sweeping = 1
 while $sweeping
-  alter vhold dc = $gate_v
+  alter vgate_hold dc = $gate_v
   op
   let r_now = 1m/(i(vsense) - i(vzero))
   set r_switch = "$&r_now"

@@ -66,11 +66,11 @@ xn_ibuf2 ibuf nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 * The chain runs at 200 nA like the follower's copy below, because the pseudo-resistor
 * and replica wells hang about 5 pF on vwell, which 50 nA left short of its operating
 * point when the gate line's hold ends at ss_cold.
-xp_vref1 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, five make 200 nA
-xp_vref2 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, one of five
-xp_vref3 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, one of five
-xp_vref4 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, one of five
-xp_vref5 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, one of five
+xp_vref1 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 1/2 fingers, five make about 200 nA; 2 um long so that pbias carries a quarter of the gate that 4 um units would add, and the start-up keeps its pace
+xp_vref2 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of five
+xp_vref3 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of five
+xp_vref4 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of five
+xp_vref5 vwell pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of five
 xn_lift vwell vwell vref_core vss sky130_fd_pr__nfet_01v8_lvt w=20 l=6 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the follower's gate-source voltage at its current density, body effect included
 xn_replica vref_core vref_core vref_source vss sky130_fd_pr__nfet_01v8_lvt w=20 l=6 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ OTA input pair current density, 60 nA a square
 xr_vref_fixed vref_source vref_a vss sky130_fd_pr__res_high_po_0p35 l=743 $ 0.66 times xr_fixed at four times its current, sets the 0.19 V drop below the replica

@@ -109,6 +109,7 @@ def reference(kit):
         "nunit": kit.mos(NFET, 2, 4),
         "punit": kit.mos(PFET, 1, 4),
         "copy": kit.mos(PFET, 1, 4, 4),
+        "well_feed": kit.mos(PFET, 1, 2, 2),
         "sink_feed": kit.mos(PFET, 1, 4, 5),
         "lift": kit.mos(NFET_LVT, 5, 6),
         "copy_lift": kit.mos(NFET_LVT, 5, 6, 4),
@@ -159,7 +160,7 @@ def draw_reference(kit, names):
     # copies for the follower's chain and the sinks, and the pmos switches
     copy = n("copy", ["vdd", "vcopy", "vdd", "vcopy", "vdd"], "pbias", "vdd")
     sink_feed = n("sink_feed", ["vdd", "nsink", "vdd", "nsink", "vdd", "nsink"], "pbias", "vdd")
-    well = n("copy", ["vdd", "vwell", "vdd", "vwell", "vdd"], "pbias", "vdd")
+    well = n("well_feed", ["vdd", "vwell", "vdd"], "pbias", "vdd")
     copies = [sink_feed, well, copy, well, copy, well, copy, well, copy, well, copy, sink_feed, 3.0,
               n("supply", ["follow_drain", "vdd"], "enable_n", "vdd"), n("pclamp", ["pbias", "vdd"], "bias_en", "vdd"),
               n("pclamp", ["ibuf", "vdd"], "bias_en", "vdd")]
