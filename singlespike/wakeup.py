@@ -28,22 +28,40 @@ class Timeline:
     """Wake from the relaxed power-down point and record for five R C2 at the specification's
     lowest low corner (50 Hz), so a slow electrode error shows at the output. Then power
     down for 100 us and wake again. With abort_cycle set, a first wake falls that many
-    cycles after the synchronizer, and the relaxed start follows it.
+    cycles after the synchronizer, and the relaxed start follows it. abort_after sets the
+    aborted wake's length in seconds instead.
     """
     settle_cycles: int = SETTLE_CYCLES
     abort_cycle: int | None = None
+    abort_after: float | None = None
+    first_record: float = 15.995e-3
+    second_record: float = 0.8998e-3
 
     def __post_init__(self):
         if not 0 <= self.settle_cycles <= 255:
             raise WakeupError(f"settle_cycles {self.settle_cycles} does not fit 8 bits")
         if self.abort_cycle is not None and not 0 <= self.abort_cycle <= 250:
             raise WakeupError(f"abort cycle {self.abort_cycle} lies outside 0 to 250")
+        if self.abort_cycle is not None and self.abort_after is not None:
+            raise WakeupError("an aborted wake takes a cycle or a length, not both")
+        if self.abort_after is not None and not 10 * CLOCK_EDGE <= self.abort_after <= 250 * CLOCK_PERIOD:
+            raise WakeupError(f"aborted wake of {self.abort_after:g} s lies outside 50 ns to 250 us")
+        if not self.first_record > 0 < self.second_record:
+            raise WakeupError("both records must be longer than zero")
         self.t_abort = 5.2e-6
-        delay = 0 if self.abort_cycle is None else (3 + self.abort_cycle + 30) * CLOCK_PERIOD
+        if self.abort_cycle is not None:
+            self.abort_length = (3 + self.abort_cycle) * CLOCK_PERIOD
+            delay = (3 + self.abort_cycle + 30) * CLOCK_PERIOD
+        elif self.abort_after is not None:
+            self.abort_length = self.abort_after
+            delay = self.abort_after + 30 * CLOCK_PERIOD
+        else:
+            self.abort_length = None
+            delay = 0
         self.t_wake1 = 5.2e-6 + delay
-        self.t_sleep = self.t_wake1 + 15.995e-3
+        self.t_sleep = self.t_wake1 + self.first_record
         self.t_wake2 = self.t_sleep + 100e-6
-        self.t_stop = self.t_wake2 + 0.8998e-3
+        self.t_stop = self.t_wake2 + self.second_record
 
     def clock_runs(self):
         # The clock runs while the sequencer changes state and stops once it records. No
@@ -52,8 +70,8 @@ class Timeline:
 
     def wake_edges(self):
         points = [(0.0, "0")]
-        if self.abort_cycle is not None:
-            fall = self.t_abort + (3 + self.abort_cycle) * CLOCK_PERIOD
+        if self.abort_length is not None:
+            fall = self.t_abort + self.abort_length
             points += [(self.t_abort, "0"), (self.t_abort + CLOCK_EDGE, "{vdd}"), (fall, "{vdd}"), (fall + CLOCK_EDGE, "0")]
         points += [(self.t_wake1, "0"), (self.t_wake1 + CLOCK_EDGE, "{vdd}"), (self.t_sleep, "{vdd}"),
                    (self.t_sleep + CLOCK_EDGE, "0"), (self.t_wake2, "0"), (self.t_wake2 + CLOCK_EDGE, "{vdd}")]
@@ -143,13 +161,19 @@ def worse_start(starts):
     return name, starts[name]
 
 
-def read_record(path, vdd):
-    """Time, output, ready and settle of a transient record, checked against the corner's supply."""
+def read_checked(path, vdd):
+    """A transient record whose v(vdd) holds the corner's supply throughout."""
     sweep = read_wrdata(path)
     supply = np.real(sweep.vector("v(vdd)"))
     worst = float(np.max(np.abs(supply - vdd)))
     if worst > 1e-6 * vdd:
         raise WakeupError(f"{path} ran at a supply {worst:.4g} V away from the corner's {vdd:g} V")
+    return sweep
+
+
+def read_record(path, vdd):
+    """Time, output, ready and settle of a transient record, checked against the corner's supply."""
+    sweep = read_checked(path, vdd)
     return (sweep.scale, np.real(sweep.vector("v(out)")), np.real(sweep.vector("v(ready)")),
             np.real(sweep.vector("v(settle_pin)")))
 
@@ -196,23 +220,26 @@ def _cosim_copy(folder, root):
     return copy
 
 
-def decks(header, netlist, template, folder, root, timeline=None):
-    """The operating-point deck in recording mode and the transient deck, alike device for device.
+def sequenced_decks(header, netlist, template, folder, root, timeline, operating, saves, analysis, record,
+                    sources=None, parameters="", title="sequenced wake-up"):
+    """An operating-point deck in recording mode and a transient deck, alike device for device.
 
     Both hold the same devices in the same order, so a mismatch sample draws the same
     values in each. The operating point drives the macro's bias_en, settle and record from the
-    bench and leaves the sequencer's outputs on spare nodes.
+    bench and leaves the sequencer's outputs on spare nodes. operating pairs each printed name
+    with its expression, and sources maps a marker such as pwl(name) in the template to its points.
     """
     template = Path(template)
     body = _absolute_includes(template.read_text(), template.parent.resolve(),
                               {"sequencer_cosim.spice": _cosim_copy(folder, root)})
-    timeline = timeline or Timeline()
-    for marker in ("pwl(clock_edges)", "pwl(wake_edges)"):
+    markers = {"pwl(clock_edges)": clock_edges(timeline.clock_runs()), "pwl(wake_edges)": timeline.wake_edges()}
+    markers.update(sources or {})
+    for marker in markers:
         if marker not in body:
             raise WakeupError(f"{template}: no source written as {marker}")
-    body = body.replace("pwl(clock_edges)", f"pwl({clock_edges(timeline.clock_runs())})")
-    body = body.replace("pwl(wake_edges)", f"pwl({timeline.wake_edges()})")
-    timing = timeline.parameters()
+    for marker, points in markers.items():
+        body = body.replace(marker, f"pwl({points})")
+    timing = "\n".join(filter(None, [timeline.parameters(), parameters]))
     head = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body, timing]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
@@ -220,22 +247,48 @@ def decks(header, netlist, template, folder, root, timeline=None):
     if not sequenced.search(body):
         raise WakeupError(f"{template}: no sequencer line that drives bias_en_pin, settle_pin and ready")
     idle = sequenced.sub(r"\1 bias_en_idle settle_idle ready_idle \2", body)
-    operating = ["* recording operating point", *head[:2], idle, timing,
-                 "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0", "vready ready 0 {vdd}",
-                 ".control", *control, "op", "let out_dc_v = v(out)", "let supply_v = v(vdd)", "print out_dc_v supply_v",
-                 ".endc", ".end", ""]
-    transient = ["* sequenced wake-up", *head,
-                 ".control", *control, "save out ready settle_pin vdd", f"tran 5u {timeline.t_stop:g}",
-                 "wrdata wakeup.txt v(out) v(ready) v(settle_pin) v(vdd)", ".endc", ".end", ""]
-    return "\n".join(operating), "\n".join(transient)
+    prints = [f"let {name} = {expression}" for name, expression in operating]
+    operating_deck = ["* recording operating point", *head[:2], idle, timing,
+                      "vrecord bias_en_pin 0 {vdd}", "vopen settle_pin 0 0", "vready ready 0 {vdd}",
+                      ".control", *control, "op", *prints, f"print {' '.join(name for name, _ in operating)}",
+                      ".endc", ".end", ""]
+    transient_deck = [f"* {title}", *head,
+                      ".control", *control, f"save {saves}", analysis, record, ".endc", ".end", ""]
+    return "\n".join(operating_deck), "\n".join(transient_deck)
 
 
-def _run(folder, name, text):
+def decks(header, netlist, template, folder, root, timeline=None):
+    """The wake-up bench's operating-point and transient decks."""
+    timeline = timeline or Timeline()
+    return sequenced_decks(header, netlist, template, folder, root, timeline,
+                           [("out_dc_v", "v(out)"), ("supply_v", "v(vdd)")], "out ready settle_pin vdd",
+                           f"tran 5u {timeline.t_stop:g}", "wrdata wakeup.txt v(out) v(ready) v(settle_pin) v(vdd)")
+
+
+def run_deck(folder, name, text):
     log, problems = spice.run(folder, name, text, RUN_TIMEOUT_S, WakeupError)
     problems += [line.strip() for line in log.splitlines() if "mismatched XSPICE" in line]
     if problems:
         raise WakeupError(f"{name}.sp failed: {problems[0]}")
     return log
+
+
+def operating_point(folder, deck, names, vdd, temp):
+    """Run the operating-point deck and read back the named values, checked against the corner."""
+    log = run_deck(folder, "operating", deck)
+    spice.check_temperature(log, temp, "operating.sp", WakeupError)
+    values = {}
+    for name in (*names, "supply_v"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise WakeupError(f"the operating point printed no {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise WakeupError(f"the operating point printed {name} as {found[0]}") from None
+    if abs(values["supply_v"] - vdd) > 1e-6 * vdd:
+        raise WakeupError(f"operating.sp ran at {values['supply_v']:.4g} V, not at the corner's {vdd:g} V")
+    return values
 
 
 def measure(header, netlist, template, folder, vdd, temp, root=".", timeline=None):
@@ -245,21 +298,13 @@ def measure(header, netlist, template, folder, vdd, temp, root=".", timeline=Non
     operating, transient = decks(header, netlist, template, folder, root, timeline)
 
     # Take the recording DC point
-    log = _run(folder, "operating", operating)
-    spice.check_temperature(log, temp, "operating.sp", WakeupError)
-    found = re.findall(r"(?m)^out_dc_v\s*=\s*(\S+)", log)
-    supply = re.findall(r"(?m)^supply_v\s*=\s*(\S+)", log)
-    if len(found) != 1 or len(supply) != 1:
-        raise WakeupError("the operating point printed no out_dc_v or supply_v")
-    if abs(float(supply[0]) - vdd) > 1e-6 * vdd:
-        raise WakeupError(f"operating.sp ran at {float(supply[0]):.4g} V, not at the corner's {vdd:g} V")
-    out_dc = float(found[0])
+    out_dc = operating_point(folder, operating, ["out_dc_v"], vdd, temp)["out_dc_v"]
 
     # Settle after both wake edges
-    log = _run(folder, "transient", transient)
+    log = run_deck(folder, "transient", transient)
     spice.check_temperature(log, temp, "transient.sp", WakeupError)
     t, out, ready, settle = read_record(folder / "wakeup.txt", vdd)
-    first = "relaxed" if timeline.abort_cycle is None else "after_abort"
+    first = "relaxed" if timeline.abort_length is None else "after_abort"
     starts = {first: wake_time(t, out, ready, settle, out_dc, vdd, timeline.t_wake1, timeline.t_sleep),
               "resumed": wake_time(t, out, ready, settle, out_dc, vdd, timeline.t_wake2, timeline.t_stop)}
     return out_dc, starts
