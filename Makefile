@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/singlespike.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := ac noise trim loop cmrr supply startup wakeup function model release vref
+BENCHES := ac noise trim loop cmrr supply startup wakeup wake_step function model release vref
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
@@ -85,12 +85,14 @@ mc: rtl layout
 trim:
 	$(PYTHON) -m singlespike.trim --corner $(CORNER)
 
-# wake-ups at both settle clamps, and after wakes aborted in settling and in releasing
+# wake-ups at both settle clamps and after wakes aborted in settling and in releasing, and the
+# low corner after a wake aborted 2 us in
 wake-cases: rtl
 	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --settle-cycles 48 --out build/wakeup/$(CORNER)_settle48
 	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --settle-cycles 80 --out build/wakeup/$(CORNER)_settle80
 	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --abort-cycle 60 --out build/wakeup/$(CORNER)_abort_settling
 	$(PYTHON) -m singlespike.wakeup --corner $(CORNER) --abort-cycle 130 --out build/wakeup/$(CORNER)_abort_releasing
+	$(PYTHON) -m singlespike.wakestep --corner $(CORNER) --abort-us 2 --out build/wake_step/$(CORNER)_abort_2us
 
 model:
 	$(PYTHON) -m singlespike.model --corner $(CORNER)

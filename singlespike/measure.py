@@ -1,4 +1,4 @@
-"""Transfer and noise measurements."""
+"""Transfer, noise and step measurements."""
 
 import argparse
 import math
@@ -7,12 +7,22 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 HALF_POWER_DB = 10.0 * math.log10(0.5)
 MID_BAND_HZ = 1e3
+
+# Decay fits search tau on a log grid, then refine between the best point's neighbours.
+# The record is resampled evenly first, because ngspice crowds its points after an edge.
+# A step that holds over the window, or drifts away from its baseline, reads at the longest tau.
+DECAY_TAU_MIN_S = 1e-6
+DECAY_TAU_MAX_S = 10.0
+DECAY_GRID = 211
+DECAY_SAMPLES = 2001
+DECAY_MIN_POINTS = 20
 
 
 class MeasurementError(ValueError):
@@ -179,6 +189,94 @@ def transfer_corners(freq, gain, mid_hz=MID_BAND_HZ):
     mid_db, fl_hz = _crossing(log_freq, gain_db, mid_hz, -1)
     fh_hz = _crossing(log_freq, gain_db, mid_hz, +1)[1]
     return Corners(mid_db, fl_hz, fh_hz)
+
+
+@dataclass
+class Decay:
+    """v(t) = baseline_v + amplitude_v * exp(-(t - t_step) / tau_s) over the fitted window."""
+    baseline_v: float
+    amplitude_v: float
+    tau_s: float
+    rms_v: float
+    jump_v: float
+    at_longest: bool
+
+    @property
+    def f_hz(self):
+        return 1.0 / (2.0 * math.pi * self.tau_s)
+
+
+def _decay_solve(x, v, tau, low, high):
+    """Baseline, amplitude and squared residual at one tau, with the baseline held between low and high."""
+    # Centre and scale the exponential column, so a tau far beyond the window keeps its
+    # shape in floating point
+    shape = np.expm1(-x / tau)
+    mean = shape.mean()
+    centred_shape = shape - mean
+    norm = float(np.dot(centred_shape, centred_shape))
+    if not norm > 0:
+        return math.nan, math.nan, math.inf
+    amplitude = float(np.dot(centred_shape, v - v.mean())) / norm
+    baseline = float(v.mean() - amplitude * (1.0 + mean))
+
+    # Pin a baseline outside its band to the band's edge, where the convex residual is least
+    if not low <= baseline <= high:
+        baseline = min(max(baseline, low), high)
+        column = shape + 1.0
+        amplitude = float(np.dot(column, v - baseline) / np.dot(column, column))
+    residual = v - baseline - amplitude * (shape + 1.0)
+    return baseline, amplitude, float(np.dot(residual, residual))
+
+
+def decay_fit(t, v, t_step, t_from, t_to):
+    """Fit baseline, amplitude and tau to v between t_from and t_to, after a step at t_step.
+
+    The baseline is held within half the output's step (v at t_from less v at t_step) of
+    the level before the step, so the fitted decay is that of the step and not of a small
+    tail beside it. jump_v is the fitted curve at t_step less the record there. A best tau
+    at the search's shortest fails, and one at its longest is flagged.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasurementError("time and value records differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("the record holds a value that is not a number")
+
+    # ngspice writes time to eight digits, so the event steps of d_cosim can repeat a time
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("the record's time runs backwards")
+    if not t[0] <= t_step < t_from < t_to <= t[-1]:
+        raise MeasurementError(f"a step at {t_step:g} s fitted from {t_from:g} to {t_to:g} s lies outside the record "
+                               f"from {t[0]:g} to {t[-1]:g} s")
+    points = int(np.count_nonzero((t >= t_from) & (t <= t_to)))
+    if points < DECAY_MIN_POINTS:
+        raise MeasurementError(f"only {points} points between {t_from:g} and {t_to:g} s")
+
+    # Resample the window evenly
+    times = np.linspace(t_from, t_to, DECAY_SAMPLES)
+    x = times - t_step
+    values = np.interp(times, t, v)
+    before = float(np.interp(t_step, t, v))
+    half_step = abs(values[0] - before) / 2
+    low, high = before - half_step, before + half_step
+
+    # Search tau on the grid, then between the best point's neighbours
+    grid = np.geomspace(DECAY_TAU_MIN_S, DECAY_TAU_MAX_S, DECAY_GRID)
+    residuals = [_decay_solve(x, values, tau, low, high)[2] for tau in grid]
+    best = int(np.argmin(residuals))
+    if best == 0:
+        raise MeasurementError(f"the output decays faster than the search's shortest tau of {grid[0]:g} s")
+    if best == grid.size - 1:
+        tau = float(grid[-1])
+    else:
+        found = minimize_scalar(lambda log_tau: _decay_solve(x, values, math.exp(log_tau), low, high)[2],
+                                method="bounded", bounds=(math.log(grid[best - 1]), math.log(grid[best + 1])),
+                                options={"xatol": 1e-7})
+        tau = math.exp(found.x)
+    baseline, amplitude, residual = _decay_solve(x, values, tau, low, high)
+    rms = math.sqrt(residual / values.size)
+    return Decay(baseline, amplitude, tau, rms, float(baseline + amplitude - before), best == grid.size - 1)
 
 
 def _density_at(f, freq, density):
