@@ -118,6 +118,8 @@ The logic draws 0.090 uW of the 5.93 uW at tt while recording (1.5 %), with a se
 
 The CMRR stretch row misses by 0.96 dB in two samples of 20. The thinnest binding margins are the start-up at ss_cold (1.7 us) and f_H at ss_cold (11.5 %). Nothing stands in signoff/pending.
 
+The wake_step bench and its two own rows, low_corner_after_wake (50 to 250 Hz) and low_corner_after_wake_spread (at most 0.2), came after that run, and they fail on the present circuit, so `signoff run` of signoff/singlespike.toml ends SIGNOFF FAIL. The bench wakes the channel at the trimmed code and takes an effective low corner from the decay of a 100 uV electrode step 1 ms after ready and of an opposite one 40 ms after ready. At tt on the extracted channel (`signoff sim signoff/singlespike.toml wake_step --corner tt`), the first step finds the pseudo-resistor gate line vgps still 864 mV above its operating point and reads 0.095 Hz, and the second step reads 119.8 Hz. doc/runs.md gives the figures and the fit.
+
 Runs outside CI, at the crossings of the specification's ranges and at the settle clamps, are recorded in doc/runs.md. Design failures met on the way, with their causes and fixes, are in doc/failures.md, and the reviews are in doc/design_review.rst.
 
 ## Using it
@@ -134,7 +136,7 @@ You need ngspice 45, Magic and netgen with the sky130A PDK under `$PDK_ROOT`, Ic
 | `make mc` | the CMRR bench over 300 and the wake-up bench over 40 fixed-seed mismatch samples |
 | `make crossings` | the benches at ff, 70 C, 1.62 V and at ss, 0 C, 1.98 V, and the trim with the passives swapped |
 | `make trim CORNER=ss` | the production trim at 27 C and 1.8 V on a process corner, with f_L before and after |
-| `make wake-cases CORNER=ss_cold` | wake-ups at both settle clamps and after wakes aborted in settling and in releasing |
+| `make wake-cases CORNER=ss_cold` | wake-ups at both settle clamps and after wakes aborted in settling and in releasing, and the electrode steps after a wake aborted 2 us in |
 | `make model CORNER=tt` | the model's block runs and its comparison with the transistors, on the schematics |
 | `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` in build/signoff |
 | `make check` | the sizes rebuilt and compared, pytest, then `signoff run` on the six block configurations and on signoff/singlespike.toml, the datasheet, and the pending list |
@@ -149,7 +151,7 @@ You need ngspice 45, Magic and netgen with the sky130A PDK under `$PDK_ROOT`, Ic
 | layout/ | the drawing helpers (draw.py), one gdstk script for each family of blocks, the Magic device list and the picture generator |
 | rtl/, tb/ | the sequencer and its Icarus testbench |
 | benches/ | ngspice decks, the electrode model, the test fixture and the bodies that the command benches fill in |
-| singlespike/ | Python: gm/ID tables, sizing, corners and netlists, measurements, trim search, the model and its block runs, release, CMRR, wake-up and tone measurements, the kit-cell netlist of the sequencer, and the datasheet generator |
+| singlespike/ | Python: gm/ID tables, sizing, corners and netlists, measurements, trim search, the model and its block runs, release, CMRR, wake-up, electrode-step and tone measurements, the kit-cell netlist of the sequencer, and the datasheet generator |
 | signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest, with tests/cases/ written here and tests/faults/ holding the planted patches |
 | doc/ | the datasheet and its curves (generated), the design review table, the design failure notes, the recorded runs, the release and layout notes, and the layout pictures |
