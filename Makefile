@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/singlespike.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := ac noise trim loop cmrr supply startup wakeup wake_step function model release vref
+BENCHES := ac noise trim loop cmrr supply startup wakeup wake_step gate_wake function model release vref
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
@@ -69,7 +69,7 @@ corners: rtl cells layout
 	for corner in $(CORNERS); do $(MAKE) --no-print-directory sim CORNER=$$corner || exit 1; done
 
 # crossings of the supply range against the process corners, and of the passives
-CROSSING_BENCHES := startup ac noise loop cmrr supply function wakeup vref release
+CROSSING_BENCHES := startup ac noise loop cmrr supply function wakeup wake_step gate_wake vref release
 
 crossings: rtl cells layout
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_1v62
