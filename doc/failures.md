@@ -213,3 +213,31 @@ With the hold margin raised to 0.25 ns, the flow's hold repair inserted two dlyg
 ## f_H held by 9 Hz in one mismatch sample at ss_cold
 
 The high corner read 7802 Hz at ss_cold, but 20 fixed-seed mismatch samples of the extracted ac bench at ss_cold spread from 7009 to 8221 Hz. f_H follows the input pair's current, which iota's mismatch and the tail mirror spread by 5 % one sigma. The load capacitor xcl was cut 10 % to 2.22 pF (33.2 um a side), because a 10 % larger tail moves f_H only about 8 % through the 1.1 MOhm load resistor. `signoff sim signoff/singlespike.toml ac --corner ss_cold --samples 20` then gave 7646 to 8993 Hz on the extracted blocks, and the own row high_corner_mismatch holds every sample.
+
+## Pseudo-resistor gate line 18 to 51 ms late after every wake
+
+pseudo_bias pulled the gate line vgps to vdd in power-down. At wake, the replica node (about 6.5 pF) was lifted by vwell's rise through its gate-to-well capacitance, then slewed down on about 100 pA of code current, while the code divider (pdiv and ndiv at 0.62 nA and 11 pA, 16 um long) took 8 to 10 ms to leave its power-down state. The low corner sat near 0 Hz for tens of ms after ready, and a 100 uV electrode step 1 ms after ready read 0.095 Hz at tt in the wake_step bench. The gate line is now held at vss from power-down until settle rises (the reference's latch output hold), pulled up during settling by a 50/2 um precharge replica with nA sinks, and the divider is 2 um long and boosted while held. The wake_step bench reads 95 to 140 Hz in both fits at ss_cold, tt and ff_hot, extracted.
+
+## Precharge undone by vwell at ss_cold
+
+The first precharge worked on the schematics but not extracted. The extracted wells put about 5 pF on vwell, whose chain ran at 50 nA, so at ss_cold vwell was still 0.5 V short when the hold ended and lifted the gate line 180 mV to the slow side during settling, where the precharge replica's sinks pull down with only 9 nA. The vwell chain now runs at 200 nA, like the follower's copy chain, and vwell is settled within the starting state.
+
+## Divider boost too weak on the extracted block
+
+With four boost fingers the divider reached its operating point only as the hold ended at ss_cold, because the reference delivers ips late there and pdiv carries its wiring. ndiv then charged on 176 pA and lagged by 0.5 ms. Sixteen fingers (about 80 nA) now overdrive pdiv and ndiv to the conductive side within the few microseconds between the reference's start and the end of the hold.
+
+## Precharge replica's landing spread over process
+
+A 20/1 um precharge replica landed 14 mV above the operating point at ss_cold and 24 mV below it at ff_hot on the extracted block, because the threshold of a 1 um device does not track that of the 20 um replica. The 50/2 um replica lands 3 mV below at ss_cold and 42 mV below at ff_hot, on the conductive side at every corner.
+
+## Start-up slowed by the heavier vwell chain
+
+The first 200 nA vwell chain used twenty 1/4 um units on pbias, which raised the start-up at ss_cold to 19.8 us extracted and 20.3 us in one of eight mismatch samples. Its units are now 1/2 um, which puts a quarter of that gate on pbias, and the 0.42/8 injector (0.42/16 before) speeds the start. `signoff sim signoff/singlespike.toml startup --corner ss_cold` gives 17.8 us, and 17.5 to 18.4 us over its eight samples.
+
+## Loop bench's tie on the new hold net
+
+The loop bench named the source that holds the settle gate line "hold", which became the reference's latch output once pseudo_bias took it, so the bench shorted the latch to vss. The bench's node is now gate_hold, and a nodeset starts its release sweep with the latch set, as in the releasing state.
+
+## Recording operating point on the precharge latch's metastable point
+
+With record high and settle low, the vref precharge latch had two stable states, and the operating point of the function, start-up and vref benches landed between them (seen and seen_n both 0.84 V at ff_hot, about 34 uA of crowbar current), so ngspice fell back to a transient operating point. record now sets the latch too.
