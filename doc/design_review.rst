@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. A review of the first cut and of the plan's revision added R12 to R20, and a review of the release and vref change added C1 to C5. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
+The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. A review of the first cut and of the plan's revision added R12 to R20, a review of the release and vref change added C1 to C5, and a review of the drawn channel added V1 to V12 and W1 to W4. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ The change that added the record pin, the tracked release, the releasing state a
      - The loop bench ties the switches' own gate line through 1 Ohm to a bench source. The tie is in the bench alone.
      - Loop bench, own row phase_margin_release.
 
-A wake-up from a long power-down also showed that vgps, the pseudo-resistors' gate line, falls from 1.35 to 0.49 V over the first 12 ms after a wake at tt, so the low corner is not the trimmed one in that time. The drawn core routes vgps midway between the summing nodes so that its coupling is common mode, and the wake-up bench over 16 ms holds the output within its band. The slow settling of vgps itself is not fixed yet.
+A wake-up from a long power-down also showed that vgps, the pseudo-resistors' gate line, falls from 1.35 to 0.49 V over the first 12 ms after a wake at tt, so the low corner is not the trimmed one in that time. The drawn core routes vgps midway between the summing nodes so that its coupling is common mode, and the wake-up bench over 16 ms holds the output within its band. The slow settling of vgps itself was fixed later (V1 below).
 
 Review of the second clock gate
 -------------------------------
@@ -196,3 +196,98 @@ A second kit clock gate stops the sequencer's counter and state while it records
      - None needed.
 
 The review also estimated the whole sequencer's leakage from the ff_100C_1v95 Liberty at about 650 nA, against the plan's 50 nA for the sequencer. That figure is at 100 C and comes from the library's tables. The power-down row is judged on transistors at 70 C, where the CI run's supply bench gives 14.5 nA for the whole macro at ff_hot, the kit-cell sequencer included, so the Liberty figure was not taken further.
+
+Review of the drawn channel
+---------------------------
+
+With every block drawn and every configuration signed off, the channel was reviewed again by reading its netlists, layout scripts, benches and records, by short runs on the schematics and the extracted blocks, and by Magic's antenna check on every drawn GDS. A second reviewer then worked the planned revision (W1 to W4). V9 to V12 and the coupling part of W4 belong to the drawn macro, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - After every wake the pseudo-resistor gate line vgps sat at 1.16 to 1.38 V when ready rose, against its operating point near 0.29 V at tt, and reached it 18 to 51 ms later. The low corner was near 0 Hz until then, so a 100 uV electrode step 1 ms after ready read 0.095 Hz at tt (wake_step bench, extracted). The wake-up row passed because its electrodes are silent.
+     - Breaks the low corner for tens of ms after every wake
+     - vgps is held at vss by the reference's latch output hold until settle rises, a 50/2 um precharge replica pulls it up from the conductive side while settle is high, and the code divider is 2 um long and boosted while held. vwell's chain runs at 200 nA, so vwell is up before the hold ends.
+     - Own rows low_corner_after_wake (50 to 250 Hz) and low_corner_after_wake_spread (at most 0.2) from the wake_step bench at every corner, and gate_line_after_wake (vgps within 3 mV of its operating point 2 ms after ready) from the gate_wake bench. The planted fault pseudo_bias_hold_disarmed is caught by gate_line_after_wake. `make wake-cases` runs a wake aborted 2 us in (doc/runs.md).
+   * - V2
+     - With record high the vref precharge latch was bistable, and the recording operating point landed on its metastable point (about 34 uA of crowbar current at ff_hot), so the function, start-up and vref benches needed ngspice's transient fallback.
+     - Quality, a tenfold supply error in any figure taken from that point
+     - record sets the latch.
+     - signoff's notes in the CI run.
+   * - V3
+     - f_H at ss_cold spread over 7037 to 7788 Hz in six mismatch seeds of the extracted ac bench, against 7000 Hz.
+     - Margin under 1 % on a binding row
+     - The load capacitor is 2.22 pF, 10 % smaller. Gain, noise and both phase margins were rechecked at every corner.
+     - Own row high_corner_mismatch, 20 samples at ss_cold.
+   * - V4
+     - Start-up at ss_cold over eight mismatch seeds took 18.0 to 18.6 us against 20 us.
+     - Margin 7 %
+     - The injector is 0.42/8 (0.42/16 before). The heavier vwell chain of V1 is fed from 1/2 um units, so pbias keeps its load.
+     - Own row startup_mismatch, 8 samples at ss_cold.
+   * - V5
+     - The README called signoff's "on the schematic" label a quirk of the tool, while the label came from the kit cells being simulated from their SPICE netlists.
+     - Record misstates what was simulated
+     - The kit cells that the benches simulate are extracted from the kit's layout (parasitics = "c"), and the README says what is extracted.
+     - signoff's notes in the CI run.
+   * - V6
+     - The release estimate injected no noise for the electrodes' series resistance (8.8 % of the settle-mode noise power at tt) and did not bound what it left out, and the datasheet did not call the row an estimate.
+     - Record overstates, figure about 5 % low
+     - Seeded sources for the electrodes too, a stated bound on the share left out, and the datasheet's wording with the one-sided 95 % bound.
+     - Release bench and the datasheet's tests.
+   * - V7
+     - The command benches included the leaf schematics again after $SIGNOFF_NETLIST, and ngspice kept the first definitions with a warning. Had the order flipped, the schematics would have been simulated while the datasheet said "extracted".
+     - Latent, the source label was unchecked
+     - The command benches fail on ngspice's redefinition warning.
+     - A test on the shared check.
+   * - V8
+     - The README's per-block supply currents were typed from a run before the blocks were drawn, and the model's wake-up figure was the sequence's cycle count.
+     - Record
+     - The README's figures come from the datasheet's generator, and the model's wake-up is described as the sequence length plus the block runs' release error.
+     - The datasheet's generator and its tests.
+   * - V9
+     - Magic's antenna check with the kit's rules found nine violations on the drawn switches, reference and pseudo_bias. signoff does not check antennas.
+     - Fails a tape-out check
+     - Not fixed yet. Antenna diodes go on logic gates only.
+     - Not covered yet, listed in signoff/pending.
+   * - V10
+     - The input pair's tracks give inn 2.4 fF more wiring than inp, and sum_p carries 1.64 fF more than sum_m in the feedback array, plus 0.92 fF on sum_m from the switches.
+     - Costs CMRR margin (stretch row)
+     - Not fixed yet.
+     - Not covered yet.
+   * - V11
+     - There is no drawn macro. The benches join six extracted cells with ideal wires.
+     - Inter-block wiring unverified
+     - Not fixed yet.
+     - Not covered yet.
+   * - V12
+     - The blocks sum to 0.230 mm^2 and are 84 to 85 % empty in the reference, pseudo_bias and the OTA.
+     - Area
+     - Not fixed yet.
+     - Not covered yet.
+   * - W1
+     - Holding the code divider through power-down either costs the reference's 120 nA against the 100 nA limit, or leaks ndiv away in milliseconds at ff_hot.
+     - Breaks power-down current or the new row
+     - The divider is not held. It is 2 um long and boosted at every wake.
+     - low_corner_after_wake from both wake starts, and the aborted wake in `make wake-cases`.
+   * - W2
+     - A single step 1 ms after ready passes a gate line that is still creeping, and the reading moves with the step's sign.
+     - Row passes a wrong channel
+     - A second step of the other sign 40 ms after ready, both fits within 50 to 250 Hz and within 20 % of each other.
+     - low_corner_after_wake and low_corner_after_wake_spread.
+   * - W3
+     - Halving C1 alone gives about 33.5 dB, and halving C2 too doubles the pseudo-resistance and the gate line's time constant.
+     - Gain row, margins
+     - C1 stays at 21 pF.
+     - The macro's area, when it is drawn.
+   * - W4
+     - Equal wiring on the summing nodes hides unequal coupling to lines that switch after the settle switches open, about 10 mV at the output for each femtofarad, and the release bench subtracts its noiseless run.
+     - Breaks wake-up in a share of wakes, unseen
+     - The release bench's noiseless error after the record edge is added to its three-sigma estimate. The coupling part waits for the drawn macro.
+     - Own row release_error_total. The coupling part is not covered yet.
