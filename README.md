@@ -118,8 +118,6 @@ The logic draws 0.090 uW of the 5.93 uW at tt while recording (1.5 %), with a se
 
 The CMRR stretch row misses by 0.96 dB in two samples of 20. The thinnest binding margins are the start-up at ss_cold (1.7 us) and f_H at ss_cold (11.5 %). Nothing stands in signoff/pending.
 
-The wake_step bench and its two own rows, low_corner_after_wake (50 to 250 Hz) and low_corner_after_wake_spread (at most 0.2), came after that run, and they fail on the present circuit, so `signoff run` of signoff/singlespike.toml ends SIGNOFF FAIL. The bench wakes the channel at the trimmed code and takes an effective low corner from the decay of a 100 uV electrode step 1 ms after ready and of an opposite one 40 ms after ready. At tt on the extracted channel (`signoff sim signoff/singlespike.toml wake_step --corner tt`), the first step finds the pseudo-resistor gate line vgps still 864 mV above its operating point and reads 0.095 Hz, and the second step reads 119.8 Hz. doc/runs.md gives the figures and the fit.
-
 Runs outside CI, at the crossings of the specification's ranges and at the settle clamps, are recorded in doc/runs.md. Design failures met on the way, with their causes and fixes, are in doc/failures.md, and the reviews are in doc/design_review.rst.
 
 ## Using it

@@ -56,24 +56,23 @@ The wake_step bench (`python3 -m singlespike.wakestep`) first runs the productio
 
 Each step's output is fitted from 0.2 to 10 ms after the step with a baseline, an amplitude and tau, and f = 1/(2 pi tau). The baseline is held within half the output's step of its level before the step, so a small tail beside a held step cannot stand for the step's decay. A step that holds over the window reads at the fit's longest tau, 10 s (0.016 Hz). f_low_hz is the fit farthest from 112 Hz, the geometric centre of 50 to 250 Hz, in log frequency, and fl_spread is the larger corner of a start over the smaller, less one, in the worse start. The bench fails only when a simulation or a fit fails, or when a step is missing from the output or misplaced against ready.
 
-The first column was made with `signoff sim signoff/singlespike.toml wake_step --corner tt` on the extracted channel, and the others with `python3 -m singlespike.wakestep --corner tt`, the last with `--abort-us 2` (part of `make wake-cases`), on the schematics.
+The first three columns were made with `signoff sim signoff/singlespike.toml wake_step --corner CORNER` on the extracted channel, and the last with `python3 -m singlespike.wakestep --corner ss_cold --abort-us 2` (part of `make wake-cases`) on the schematics, where the first wake is aborted 2 us after its edge.
 
-| figure | tt, extracted | tt, schematics | tt, schematics, wake aborted 2 us in |
-|---|---|---|---|
-| trimmed code | 8 | 7 | 7 |
-| first start, rising step (Hz) | 0.095 | 0.016 (longest tau) | 0.016 (longest tau) |
-| first start, falling step (Hz) | 119.8 | 126.9 | 126.9 |
-| second start, rising step (Hz) | 1.86 | 0.049 | 0.049 |
-| second start, falling step (Hz) | 119.8 | 126.9 | 126.9 |
-| f_low_hz (Hz) | 0.095 | 0.016 | 0.016 |
-| fl_spread | 1258 | 7971 | 7971 |
-| vgps error at ready, first and second start (mV) | 864, 757 | 1045, 958 | 1272, 958 |
-| vgps error 2 ms after ready, first and second start (mV) | 857, 644 | 979, 806 | 1249, 806 |
-| wall time, trim included | 2 min 29 s | 59 s | 56 s |
+| figure | tt | ss_cold | ff_hot | ss_cold, wake aborted 2 us in |
+|---|---|---|---|---|
+| trimmed code | 8 | 11 | 6 | 15 |
+| first start, rising step (Hz) | 111.7 | 95.0 | 134.3 | 84.8 |
+| first start, falling step (Hz) | 122.8 | 111.4 | 140.1 | 99.5 |
+| second start, rising step (Hz) | 111.6 | 96.4 | 134.3 | 84.7 |
+| second start, falling step (Hz) | 122.8 | 111.4 | 139.9 | 99.5 |
+| f_low_hz (Hz) | 122.8 | 95.0 | 140.1 | 84.7 |
+| fl_spread | 0.100 | 0.173 | 0.043 | 0.174 |
+| vgps error at ready, first and second start (mV) | -22.5, -21.7 | 0.1, -3.4 | -41.8, -41.5 | -14.7, -14.5 |
+| vgps error 2 ms after ready, first and second start (mV) | -1.74, -1.70 | 0.82, 0.16 | -3.07, -3.02 | 0.10, 0.09 |
 
-Both rows fail on the present circuit. vgps comes within 1 mV of its operating point 32 ms after ready in the first start and 22 ms after it in the second (extracted; 17 ms and 14 ms on the schematics), so the step 1 ms after ready sees pseudo-resistors that are nearly open, while the step 40 ms after ready sees the settled channel. The output step is 9.55 to 9.62 mV in every case. A full wake 30 us after a wake aborted 2 us in starts with vgps 227 mV further from its operating point than a wake from the power-down operating point.
+Each start's two steps differ by 4 to 17 % even where vgps has settled to a fraction of a millivolt, as at ss_cold. The likely cause is the pseudo-resistors' own asymmetry, since the 9.6 mV output step falls across a three-device stack in weak inversion, but no run has separated it from the fit. Before the gate line was held and precharged at wake, the same bench at tt read 0.095 Hz for the step 1 ms after ready, with vgps still 864 mV above its operating point.
 
-The 20 us step limit costs little accuracy: with 2 us every figure of the schematic run stayed within 2 % (the falling steps within 0.01 %). Most of the run time goes to the windows around each wake in which the clock runs (0.2 ms and 0.5 ms), which hold about 80 % of the transient's time points. The function bench takes 1 min 6 s at tt on the extracted channel, against the 1 min 52 s of this bench's transient and 24 s of its trim.
+The 20 us step limit costs little accuracy: with 2 us every figure of a schematic run at tt stayed within 2 %. Most of the run time goes to the windows around each wake in which the clock runs (0.2 ms and 0.5 ms), which hold about 80 % of the transient's time points. The function bench takes 1 min 6 s at tt on the extracted channel, against the 1 min 52 s of this bench's transient and 24 s of its trim.
 
 The settled figure lies above the low corner of the AC sweep at the same code (126.9 Hz against 116.7 Hz at code 7 on the schematics), because the decay is not exactly single-pole: fitted from 1 ms or 2 ms after the step instead of 0.2 ms, the same record reads 122.9 Hz or 120.5 Hz.
 
