@@ -244,6 +244,15 @@ def build(netlist, kit):
     return lines, flops
 
 
+def extracted_node(node):
+    """A kit cell's inner node as signoff's extraction of the kit layout names it.
+
+    The supply bench simulates every kit cell extracted, and the extraction drops the
+    trailing '#' of Magic's generated names (a_1283_21# becomes a_1283_21).
+    """
+    return node[:-1] if node.endswith("#") else node
+
+
 def initial_conditions(flops, values, instance="xcells"):
     """Return .ic lines that start every flip-flop at its register value."""
     lines = []
@@ -253,7 +262,7 @@ def initial_conditions(flops, values, instance="xcells"):
             raise NetlistError(f"flip-flop {name} belongs to no register with a starting value")
         bit = int(match.group(2) or 0)
         level = (values[match.group(1)] >> bit) & 1
-        lines.append(f".ic v({instance}.{spice_instance}.{inverted})={0 if level else '{vdd}'}")
+        lines.append(f".ic v({instance}.{spice_instance}.{extracted_node(inverted)})={0 if level else '{vdd}'}")
     if not lines:
         raise NetlistError("no flip-flop to start")
     return lines

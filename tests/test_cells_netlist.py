@@ -50,9 +50,9 @@ def test_starting_values_set_the_inverted_output(kit):
     _, flops = cells_netlist.build(SMALL, kit)
     print("starting wake_meta high, then low")
     assert cells_netlist.initial_conditions(flops, {"wake_meta": 1}) == [
-        ".ic v(xcells.xwake_meta__DFF_PN0_.a_1283_21#)=0"]
+        ".ic v(xcells.xwake_meta__DFF_PN0_.a_1283_21)=0"]
     assert cells_netlist.initial_conditions(flops, {"wake_meta": 0}) == [
-        ".ic v(xcells.xwake_meta__DFF_PN0_.a_1283_21#)={vdd}"]
+        ".ic v(xcells.xwake_meta__DFF_PN0_.a_1283_21)={vdd}"]
 
     # bit 2 of a register, high and low
     flop = [("state[2]$_DFFE_PN0P_", "xstate_2___DFFE_PN0P_", "a_1283_21#")]
@@ -71,7 +71,7 @@ def test_main_writes_both_subcircuits(kit, tmp_path):
     assert ".subckt sequencer_cells vdd vss clk rst_n wake" in text
     assert ".subckt sequencer_cells_recording vdd vss clk rst_n wake" in text
     assert "xDECAP_1 vss vss vdd vdd sky130_fd_sc_hd__decap_3" in text
-    assert ".ic v(xcells.xwake_meta__DFF_PN0_.a_1283_21#)=0" in text
+    assert ".ic v(xcells.xwake_meta__DFF_PN0_.a_1283_21)=0" in text
     assert "FILLER" not in text and "TAP_1" not in text
 
 
