@@ -25,8 +25,9 @@ def cmrr_deck(header, netlist, template, codes):
         "* cmrr at fl_trim codes",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        f".include {Path(template).resolve()}",
         "",
+        "* body, with every block from the cells netlist",
+        spice.inline(template, spice.subcircuits(netlist, CmrrError), error=CmrrError),
         ".control",
         "set num_threads=1",
     ]

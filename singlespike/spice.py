@@ -31,6 +31,7 @@ def run(folder, name, text, timeout, error=RuntimeError):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = log_errors(log)
+    problems += [f"ngspice read .subckt {name} twice and kept the first" for name in redefinitions(log)]
     if done.returncode != 0:
         problems.append(f"ngspice exited with {done.returncode}")
     return log, problems
@@ -43,3 +44,85 @@ def check_temperature(log, temperature_c, name, error=RuntimeError):
         raise error(f"{name} ran no analysis")
     if any(abs(temp - temperature_c) > 1e-6 for temp in seen):
         raise error(f"{name} ran at {sorted(set(seen))} C, not at the corner's {temperature_c:g} C")
+
+
+# Block definitions
+
+def subcircuits(path, error=RuntimeError):
+    """Lower-case names of the subcircuits that a netlist and the files it includes define."""
+    names = set()
+    _scan(Path(path), names, set(), error)
+    return names
+
+
+def _scan(path, names, seen, error):
+    path = path.resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 2:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            names.add(words[1].lower())
+        elif keyword == ".include":
+            _scan(path.parent / words[1].strip("\"'"), names, seen, error)
+
+
+def inline(path, leave_out, replacements=None, error=RuntimeError):
+    """A deck file with its includes written out in place, less every subcircuit named in leave_out.
+
+    Each included file is written once. An include named in replacements becomes an
+    include of the file that it maps to, as it stands.
+    """
+    lines = []
+    _inline(Path(path), {name.lower() for name in leave_out}, replacements or {}, lines, set(), error)
+    return "\n".join(lines) + "\n"
+
+
+def _inline(path, leave_out, replacements, lines, seen, error):
+    path = path.resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    skipping = None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+
+        # Drop a subcircuit that the netlist defines, down to its own .ends
+        if skipping is not None:
+            if keyword == ".ends":
+                skipping -= 1
+            elif keyword == ".subckt":
+                skipping += 1
+            if skipping == 0:
+                skipping = None
+            continue
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in leave_out:
+            skipping = 1
+            lines.append(f"* {words[1]} comes from the cells netlist")
+            continue
+
+        # Write out the included files
+        if keyword == ".include" and len(words) > 1:
+            name = words[1].strip("\"'")
+            if name in replacements:
+                lines.append(f".include {Path(replacements[name]).resolve()}")
+            else:
+                _inline(path.parent / name, leave_out, replacements, lines, seen, error)
+            continue
+        lines.append(line)
+    if skipping is not None:
+        raise error(f"{path}: a .subckt has no .ends")
+
+
+def redefinitions(log):
+    """Subcircuits that ngspice read twice, keeping the first definition."""
+    return re.findall(r"(?mi)^\s*warning: redefinition of \.subckt (\S+), ignored", log)

@@ -165,17 +165,6 @@ def clock_edges(runs, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
     return " ".join(f"{time:.9g} {level}" for time, level in points)
 
 
-def _absolute_includes(text, folder, replacements):
-    def place(match):
-        name = match[1]
-        if name in replacements:
-            return f".include {replacements[name]}"
-        path = Path(name)
-        return f".include {path if path.is_absolute() else (folder / path).resolve()}"
-
-    return re.sub(r"(?m)^\.include\s+(\S+)", place, text)
-
-
 def _cosim_copy(folder, root):
     """The d_cosim wrapper with the compiled logic linked into the run folder.
 
@@ -204,8 +193,8 @@ def decks(header, netlist, template, folder, root, timeline=None):
     bench and leaves the sequencer's outputs on spare nodes.
     """
     template = Path(template)
-    body = _absolute_includes(template.read_text(), template.parent.resolve(),
-                              {"sequencer_cosim.spice": _cosim_copy(folder, root)})
+    body = spice.inline(template, spice.subcircuits(netlist, WakeupError),
+                        {"sequencer_cosim.spice": _cosim_copy(folder, root)}, WakeupError)
     timeline = timeline or Timeline()
     for marker in ("pwl(clock_edges)", "pwl(wake_edges)"):
         if marker not in body:

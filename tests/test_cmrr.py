@@ -46,16 +46,18 @@ def test_missing_or_garbled_results_fail(results, codes):
 
 
 def test_deck_steps_every_code(tmp_path):
-    deck = cmrr.cmrr_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "cmrr.sp", [5, 8])
+    deck = cmrr.cmrr_deck(tmp_path / "header.spice", CASES / "trim_stand_in_cells.spice", CASES / "cmrr_stand_in.sp",
+                          [5, 8])
     assert deck.count("ac lin 1 1k 1k") == 4
     assert deck.index("alterparam fl_b2 = 1") < deck.index('echo "cmrr_result 5')
     assert deck.index('echo "cmrr_result 5') < deck.index("alterparam fl_b3 = 1") < deck.index('echo "cmrr_result 8')
 
 
 def test_search_without_held_phase(tmp_path):
-    deck = trim.search_deck(tmp_path / "h", tmp_path / "n", tmp_path / "t", 1.62, 70, held=False)
+    cells, template = CASES / "trim_stand_in_cells.spice", CASES / "trim_stand_in.sp"
+    deck = trim.search_deck(tmp_path / "h", cells, template, 1.62, 70, held=False)
     assert "trim_point trim" in deck and "trim_point held" not in deck
-    both = trim.search_deck(tmp_path / "h", tmp_path / "n", tmp_path / "t", 1.62, 70)
+    both = trim.search_deck(tmp_path / "h", cells, template, 1.62, 70)
     assert "trim_point held" in both
 
 

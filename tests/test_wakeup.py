@@ -69,6 +69,7 @@ def project(root):
     vvp.write_text("")
     (root / "benches").mkdir()
     (root / "benches/sequencer_cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
+    (root / "cells.spice").write_text("* cells\n")
     return root / "benches/wakeup.sp"
 
 
@@ -77,7 +78,7 @@ def test_decks_differ_only_in_the_sequencer_outputs(tmp_path):
     template.write_text("* body\n.include sequencer_cosim.spice\nvclk clk 0 pwl(clock_edges)\nvwake wake 0 pwl(wake_edges)\n"
                         "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n"
                         "xfix vdd out bias_en_pin settle_pin ready fixture\n")
-    operating, transient = decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
+    operating, transient = decks("header.spice", tmp_path / "cells.spice", template, tmp_path, tmp_path)
     assert "bias_en_idle settle_idle ready_idle sequencer_cosim" in operating
     assert "bias_en_pin settle_pin ready sequencer_cosim" in transient
     devices = lambda text: [line.split()[0] for line in text.splitlines() if line[:1] and line[0] in "xXmM"]
@@ -217,14 +218,14 @@ def test_template_without_a_clock_fails(tmp_path):
     template = project(tmp_path)
     template.write_text("xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
     with pytest.raises(WakeupError):
-        decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
+        decks("header.spice", tmp_path / "cells.spice", template, tmp_path, tmp_path)
 
 
 def test_template_without_a_wake_source_fails(tmp_path):
     template = project(tmp_path)
     template.write_text("vclk clk 0 pwl(clock_edges)\nxseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
     with pytest.raises(WakeupError):
-        decks("header.spice", "cells.spice", template, tmp_path, tmp_path)
+        decks("header.spice", tmp_path / "cells.spice", template, tmp_path, tmp_path)
 
 
 def test_settle_cycles_reach_the_pins():

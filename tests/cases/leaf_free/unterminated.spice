@@ -1,0 +1,3 @@
+* a subcircuit with no end
+.subckt leaf a b
+r1 a b 1k
