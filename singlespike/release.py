@@ -57,6 +57,8 @@ CHECK_HZ = (1e3, 1e6)
 GROUPS = (
     ("reference", ("xref.",)),
     ("pseudo_bias", ("xps.",)),
+    ("electrode_p", ("xep.",)),
+    ("electrode_n", ("xen.",)),
 )
 REST = "rest"
 
@@ -76,6 +78,12 @@ DRAWN = {
 # Contributors that the transient carries, each lumped at one injection point
 OTA_GROUPS = ("ota_pair", "ota_loads", OTA_OTHER)
 REFERENCE_GROUPS = ("reference", "pseudo_bias")
+ELECTRODE_GROUPS = ("electrode_p", "electrode_n")
+SEEDED_GROUPS = (*OTA_GROUPS, *REFERENCE_GROUPS, *ELECTRODE_GROUPS, "switches")
+
+# The groups that no seeded source stands for may carry at most this share of the
+# settle-mode noise power, so the estimate reads at most about 2.5 % low.
+UNSEEDED_MAX = 0.05
 
 
 class ReleaseError(RuntimeError):
@@ -148,6 +156,13 @@ def band_share(freq, power, total, band):
     """Share of the total noise power in band that each group carries."""
     whole = integrate_noise(freq, np.sqrt(total), *band) ** 2
     return {group: integrate_noise(freq, np.sqrt(value), *band) ** 2 / whole for group, value in power.items()}
+
+
+def unseeded_share(shares, seeded=SEEDED_GROUPS):
+    """Share of the noise power in groups that no seeded source stands for."""
+    if not shares or not all(math.isfinite(share) and share >= 0 for share in shares.values()):
+        raise MeasurementError(f"group shares {shares} are not finite and positive")
+    return float(sum(share for group, share in shares.items() if group not in seeded))
 
 
 # Seeded noise
@@ -250,9 +265,11 @@ def _body(settle, record, sources, kelvin, scales=(1.0, 1.0)):
         "vdd vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "",
-        "* electrodes",
-        "xep 0 in_p electrode voffset=30m",
-        "xen 0 in_n electrode voffset=-20m",
+        "* electrodes, with their noise as a voltage at the tissue side",
+        "xep tis_p in_p electrode voffset=30m",
+        "xen tis_n in_n electrode voffset=-20m",
+        f"vnep tis_p 0 {sources['electrode_p']}",
+        f"vnen tis_n 0 {sources['electrode_n']}",
         "",
         "* pins through kit buffers",
         "ven en 0 {vdd}",
@@ -334,7 +351,8 @@ def sense_switch(netlist):
 
 def noise_deck(header, netlist, electrode, temperature_c):
     """Settle-mode noise at the charge probe and at vref, the record-mode noise at vref, and their transfers."""
-    quiet = {"reference": "dc 0 ac 0", "ota": "dc 0 ac 1", "copy": "dc 0 ac 0", "white_m": "dc 0", "white_p": "dc 0"}
+    quiet = {"reference": "dc 0 ac 0", "ota": "dc 0 ac 1", "copy": "dc 0 ac 0", "white_m": "dc 0", "white_p": "dc 0",
+             "electrode_p": "dc 0 ac 0", "electrode_n": "dc 0 ac 0"}
     lines = ["* settle-mode noise of the release", *_head(header, netlist, electrode),
              _body("{vdd}", "0", quiet, temperature_c + ZERO_CELSIUS), "",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -356,7 +374,8 @@ def noise_deck(header, netlist, electrode, temperature_c):
 
     # Settle mode at the charge probe
     lines += noise("v(release)", "settle_noise")
-    for source, name in (("vnota", "ota"), ("ism", "switch_m"), ("isp", "switch_p")):
+    for source, name in (("vnota", "ota"), ("ism", "switch_m"), ("isp", "switch_p"), ("vnep", "electrode_p"),
+                         ("vnen", "electrode_n")):
         lines += transfer(source, "v(release)", name)
     lines += ["alter vc2 acmag=1", "ac lin 1 1meg 1meg", "let c2_f = mag(i(vc2))/(2*pi*1e6)", "print c2_f",
               "alter vc2 acmag=0"]
@@ -437,8 +456,12 @@ def settle_noise(folder, switches=SETTLE_SWITCHES):
     shares = band_share(freq, power, total, band)
     frozen_mv = 3 * CHARGE_GAIN * integrate_noise(freq, np.sqrt(total), *band) * 1e3
 
-    # Lump the OTA at its input
+    # Lump the OTA at its input and each electrode at its tissue side
     densities = {"ota": np.sqrt(group_sum(power, OTA_GROUPS, freq)) / _transfer(folder, "ota", freq)}
+    for group in ELECTRODE_GROUPS:
+        if group not in power:
+            raise MeasurementError(f"the noise file holds no device of {group}")
+        densities[group] = np.sqrt(power[group]) / _transfer(folder, group, freq)
     densities.update(reference_noise(folder, freq))
     switch = {}
     for side, device in zip("mp", switches):
@@ -527,6 +550,12 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
     for group, share in sorted(shares.items(), key=lambda item: -item[1]):
         print(f"  {group:<18} {100 * share:6.2f} %")
         figures[f"share_{group}_pct"] = 100 * share
+    unseeded = unseeded_share(shares)
+    print(f"  no seeded source stands for {100 * unseeded:.2f} % (at most {100 * UNSEEDED_MAX:g} %)")
+    figures["share_unseeded_pct"] = 100 * unseeded
+    if unseeded > UNSEEDED_MAX:
+        raise ReleaseError(f"{100 * unseeded:.2f} % of the settle-mode noise power has no seeded source, "
+                           f"more than {100 * UNSEEDED_MAX:g} %")
     figures["release_frozen_3sigma_mv"] = frozen_mv
     for band, suffix in (((F_LOW, F_HIGH), ""), ((F_LOW, RECORDING_HZ), "_inband")):
         vref = vref_noise_uvrms(folder, band)
@@ -546,7 +575,9 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
                   "ota": shaped_noise(freq, densities["ota"], (seed, 2)),
                   "copy": shaped_noise(freq, densities["copy"], (seed, 5)),
                   "white_m": shaped_noise(freq, flat, (seed, 3)),
-                  "white_p": shaped_noise(freq, flat, (seed, 4))}
+                  "white_p": shaped_noise(freq, flat, (seed, 4)),
+                  "electrode_p": shaped_noise(freq, densities["electrode_p"], (seed, 6)),
+                  "electrode_n": shaped_noise(freq, densities["electrode_n"], (seed, 7))}
         records[seed] = shaped
     checks = {name: record_check(freq, densities.get(name, flat), records[seeds[0]][name])
               for name in records[seeds[0]]}
@@ -558,7 +589,7 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
         raise ReleaseError("a seeded record misses its density by more than 10 %")
 
     # Noiseless release
-    quiet = {name: "dc 0" for name in ("reference", "ota", "copy", "white_m", "white_p")}
+    quiet = {name: "dc 0" for name in ("reference", "ota", "copy", "white_m", "white_p", "electrode_p", "electrode_n")}
     run_folder = folder / "quiet"
     _run(run_folder, "release", transient_deck(header, netlist, electrode, temperature_c, scales, quiet, True),
          temperature_c, vdd)
@@ -581,6 +612,7 @@ def estimate(header, netlist, folder, vdd, temperature_c, electrode=ELECTRODE, s
         print(f"seed {seed}: output error {error * 1e3:+.3f} mV", flush=True)
     figures["release_noise_mean_mv"] = float(np.mean(errors)) * 1e3
     figures["release_noise_3sigma_mv"] = three_sigma(errors) * 1e3
+    figures["release_error_total_mv"] = error_total(figures["release_step_mv"], figures["release_noise_3sigma_mv"])
     figures["seeds"] = len(errors)
     return figures
 
@@ -589,6 +621,24 @@ def mean_over(t, values, start, stop, points=101):
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
     return float(np.mean(np.interp(np.linspace(start, stop, points), t, values)))
+
+
+def settled_step(t, out, out_recording, window=ERROR_WINDOW):
+    """The noiseless output against the recording operating point over window, after the record edge, in V."""
+    t = np.asarray(t, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if t.shape != out.shape or t.ndim != 1 or t.size < 2:
+        raise MeasurementError("time and output records differ in shape")
+    if not (np.all(np.isfinite(out)) and math.isfinite(out_recording)):
+        raise MeasurementError("the output or its recording operating point is not a number")
+    return mean_over(t, out, *window) - out_recording
+
+
+def error_total(step_mv, noise_mv):
+    """Worst release error: the noiseless step of either sign plus the noise's three sigma."""
+    if not (math.isfinite(step_mv) and math.isfinite(noise_mv) and noise_mv >= 0):
+        raise MeasurementError(f"a step of {step_mv} mV and a noise of {noise_mv} mV give no total")
+    return abs(step_mv) + noise_mv
 
 
 def release_checks(sweep, c2, out_recording):
@@ -615,7 +665,7 @@ def release_checks(sweep, c2, out_recording):
         "r_release_end_mohm": end / 1e6,
         "rc2_over_t_max": float(np.max(ratio)),
         "rc2_over_t_min": float(np.min(ratio)),
-        "release_step_mv": (np.interp(T_END, t, out) - out_recording) * 1e3,
+        "release_step_mv": settled_step(t, out, out_recording) * 1e3,
         "release_out_peak_mv": float(np.max(np.abs(out[window] - out_recording))) * 1e3,
         "vref_disturbance_mv": float(np.max(np.abs(vref[window] - before))) * 1e3,
     }
@@ -630,6 +680,7 @@ def report(figures):
         print(f"{name} = {value:.6g}")
     print("release_noise_3sigma_mv is an estimate: seeded sources sized from settle-mode .noise, "
           f"{figures['seeds']:g} seeds, {F_LOW:g} Hz to {F_HIGH:.3g} Hz")
+    print("release_error_total_mv adds the noiseless run's settled step, of either sign, to that estimate")
     return 0
 
 

@@ -52,7 +52,8 @@ def test_device_totals_leave_out_inner_generators():
     ("onoise.m.xsw.xsm.msky130_fd_pr__nfet_01v8_lvt", "switches"),
     ("onoise.m.xsw.xrep.msky130_fd_pr__nfet_01v8_lvt", "rest"),
     ("onoise.m.xfb.xrpm2.msky130_fd_pr__pfet_01v8_lvt", "pseudo_resistors"),
-    ("onoise_r.xep.rs", "rest"),
+    ("onoise_r.xep.rs", "electrode_p"),
+    ("onoise_r.xen.rct", "electrode_n"),
     ("onoise.m.xbuf.xmf.msky130_fd_pr__pfet_01v8_lvt", "rest"),
     ("onoise.m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt", "ota_loads"),
     ("onoise.m.xota.x4.msky130_fd_pr__nfet_01v8_lvt", "ota_pair"),
@@ -76,6 +77,20 @@ def test_group_shares_of_known_densities():
     print(shares)
     assert shares["ota_pair"] == pytest.approx(9 / 25, rel=1e-6)
     assert shares["reference"] == pytest.approx(16 / 25, rel=1e-6)
+
+
+def test_unseeded_share_counts_the_groups_without_a_source():
+    shares = {"ota_pair": 0.5, "reference": 0.25, "electrode_p": 0.05, "electrode_n": 0.05, "switches": 0.05,
+              "pseudo_resistors": 0.04, "rest": 0.06}
+    assert release.unseeded_share(shares) == pytest.approx(0.10)
+    shares["rest"] = 0.01
+    assert release.unseeded_share(shares) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("shares", [{}, {"rest": math.nan}, {"rest": -0.1, "ota_pair": 1.1}])
+def test_unseeded_share_of_garbled_shares_fails(shares):
+    with pytest.raises(MeasurementError):
+        release.unseeded_share(shares)
 
 
 def test_contributions_that_miss_the_total_fail():
@@ -181,6 +196,39 @@ def test_output_error_of_a_garbled_record_fails():
         release.output_error(t, out, t, np.zeros_like(t), (85e-6, 86e-6))
     with pytest.raises(MeasurementError):
         release.output_error(t, out[:-1], t, np.zeros_like(t), (85e-6, 86e-6))
+
+
+def test_settled_step_of_a_known_output():
+    t = np.linspace(0, release.T_END, 871)
+    record_at = release.T_RELEASE + release.T_RELEASING
+    for step in (0.4e-3, -0.4e-3):
+        kick = 5e-3 * np.exp(-np.maximum(t - record_at, 0.0) / 100e-9) * (t > record_at)
+        out = 0.9 + np.where(t > record_at, step, 0.0) + kick
+        print(f"step {step * 1e3:+.1f} mV after a 5 mV kick")
+        assert release.settled_step(t, out, 0.9) == pytest.approx(step, rel=1e-6)
+
+
+def test_settled_step_of_a_garbled_record_fails():
+    t = np.linspace(0, release.T_END, 871)
+    out = np.full_like(t, 0.9)
+    with pytest.raises(MeasurementError):
+        release.settled_step(t, out, math.nan)
+    with pytest.raises(MeasurementError):
+        release.settled_step(t, out[:-1], 0.9)
+    out[-3] = np.inf
+    with pytest.raises(MeasurementError):
+        release.settled_step(t, out, 0.9)
+    with pytest.raises(MeasurementError, match="outside"):
+        release.settled_step(t[:400], np.full(400, 0.9), 0.9)
+
+
+def test_error_total_adds_a_step_of_either_sign():
+    assert release.error_total(0.4, 2.1) == pytest.approx(2.5)
+    assert release.error_total(-0.4, 2.1) == pytest.approx(2.5)
+    assert release.error_total(-1.7, 0.3) == pytest.approx(2.0)
+    for step, noise in ((math.nan, 2.1), (0.4, math.inf), (0.4, -2.1)):
+        with pytest.raises(MeasurementError):
+            release.error_total(step, noise)
 
 
 def test_three_sigma():
@@ -313,6 +361,41 @@ def test_record_of_no_density_fails():
     record = release.shaped_noise(FREQ, np.full_like(FREQ, 1e-9), 3)
     with pytest.raises(MeasurementError):
         release.record_check(FREQ, np.zeros_like(FREQ), record)
+
+
+# Electrodes at the charge probe
+
+ELECTRODE_DEVICES = {"onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt": 3e-6,
+                     "onoise.m.xsw.xsm.msky130_fd_pr__nfet_01v8_lvt": 1e-6,
+                     "onoise.m.xsw.xsp.msky130_fd_pr__nfet_01v8_lvt": 1e-6,
+                     "onoise_r.xep.rs": 2e-6,
+                     "onoise_r.xen.rs": 1e-6}
+
+
+def write_settle_runs(folder, devices):
+    write_vref_runs(folder)
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    write_sweep(folder / "settle_noise.txt", {"onoise_spectrum": total, **devices})
+    for name, gain in (("ota", 10.0), ("switch_m", 1e6), ("switch_p", 1e6), ("electrode_p", 0.5), ("electrode_n", 0.1)):
+        write_sweep(folder / f"transfer_{name}.txt", {"v(release)": gain}, ("v(release)",))
+
+
+def test_electrodes_are_sized_from_their_noise_at_the_probe(tmp_path):
+    write_settle_runs(tmp_path, ELECTRODE_DEVICES)
+    _, shares, _, densities, _ = release.settle_noise(tmp_path)
+    print({name: value[0] for name, value in densities.items()})
+    assert densities["electrode_p"] == pytest.approx(np.full_like(FREQ, 2e-6 / 0.5), rel=1e-6)
+    assert densities["electrode_n"] == pytest.approx(np.full_like(FREQ, 1e-6 / 0.1), rel=1e-6)
+    assert shares["electrode_p"] == pytest.approx(4 / 16, rel=1e-6)
+    assert shares["electrode_n"] == pytest.approx(1 / 16, rel=1e-6)
+    assert release.unseeded_share(shares) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_noise_without_an_electrode_fails(tmp_path):
+    devices = {name: value for name, value in ELECTRODE_DEVICES.items() if ".xen." not in name}
+    write_settle_runs(tmp_path, devices)
+    with pytest.raises(MeasurementError, match="electrode_n"):
+        release.settle_noise(tmp_path)
 
 
 # Missing and garbled inputs
