@@ -33,16 +33,26 @@ eotc_n otc_n 0 value={v(xfix.xdut.xch.sum_m)}
 eotc_out otc_out 0 value={v(xfix.xdut.xch.amp)}
 eotc_iota otc_iota 0 value={v(xfix.xdut.iota)}
 
+* copy of the buffer held at the real one's pin voltages, for its current
+* Its mirror diode and the follower's current source draw from vbfc, as the real ones draw from vdd.
+xbfc vbfc 0 bfc_in bfc_out bfc_ibuf buffer
+vbfc vbfc 0 {vdd}
+ebfc_in bfc_in 0 value={v(xfix.xdut.xch.amp)}
+ebfc_out bfc_out 0 value={v(out)}
+ebfc_ibuf bfc_ibuf 0 value={v(xfix.xdut.ibuf)}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* OTA supply current, from the copy's ground
+* OTA supply current, from the copy's ground, and the buffer's from the copy's supply
 op
 let i_ota = i(votc_vss)
-print i_ota
+let i_buf = -i(vbfc)
+print i_ota i_buf
 echo "$&i_ota" > i_ota.txt
+echo "$&i_buf" > i_buf.txt
 
 * noise with the electrodes' resistors
 noise v(out) vsig dec 20 10 100k
