@@ -35,18 +35,18 @@ singlespike is one neural spike recording channel for SKY130 at 1.8 V. The elect
 
 ## Blocks
 
-| block | file | holds | drawn in | supply current at tt |
-|---|---|---|---|---|
-| reference | circuits/reference.spice | weak-inversion beta multiplier on res_high_po, start-up injector, 3-bit trim, output mirrors, vref follower fed from its own chain through two 2 pF pseudo-resistor filters with a precharge latch, power-down clamps of every unfiltered bias line | layout/bias.py | 0.73 uA, the rest of the total |
-| ota | circuits/ota.spice | telescopic cascode with its bias branches, common-centroid pair | layout/core.py | 2.17 uA |
-| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs with dummies, pseudo-resistor stacks, the 2.45 pF load behind 1.1 MOhm of res_high_po | layout/core.py | 0 |
-| pseudo_bias | circuits/pseudo_bias.spice | code-weighted replica that sets the pseudo-resistor gates, and the gate pull-off in power-down | layout/bias.py | within the reference's |
-| switches | circuits/switches.spice | settle switches with a shared gate line that discharges through a replica of the switch, the hard pull-down, the sampled local vref (3.6 pF), 3.6 pF on vref against the record edge's kick, and the join between the summing nodes in power-down | layout/switches.py | 0 |
-| buffer | circuits/buffer.spice | pfet_01v8_lvt source follower with its body on its source | layout/buffer.py | 0.4 uA |
-| channel, singlespike | circuits/channel.spice, circuits/singlespike.spice | the levels above | | 3.3 uA |
-| sequencer | rtl/sequencer.sv | wake sequence behind a kit clock gate, and a second gate that stops the counter and state while recording | the stock OpenROAD flow | in the power-down figure below |
+| block | file | holds | drawn in |
+|---|---|---|---|
+| reference | circuits/reference.spice | weak-inversion beta multiplier on res_high_po, start-up injector, 3-bit trim, output mirrors, vref follower fed from its own chain through two 2 pF pseudo-resistor filters with a precharge latch, power-down clamps of every unfiltered bias line | layout/bias.py |
+| ota | circuits/ota.spice | telescopic cascode with its bias branches, common-centroid pair | layout/core.py |
+| feedback | circuits/feedback.spice | C1 and C2 of cap_mim_m3_1 on both inputs with dummies, pseudo-resistor stacks, the 2.45 pF load behind 1.1 MOhm of res_high_po | layout/core.py |
+| pseudo_bias | circuits/pseudo_bias.spice | code-weighted replica that sets the pseudo-resistor gates, and the gate pull-off in power-down | layout/bias.py |
+| switches | circuits/switches.spice | settle switches with a shared gate line that discharges through a replica of the switch, the hard pull-down, the sampled local vref (3.6 pF), 3.6 pF on vref against the record edge's kick, and the join between the summing nodes in power-down | layout/switches.py |
+| buffer | circuits/buffer.spice | pfet_01v8_lvt source follower with its body on its source | layout/buffer.py |
+| channel, singlespike | circuits/channel.spice, circuits/singlespike.spice | the levels above | |
+| sequencer | rtl/sequencer.sv | wake sequence behind a kit clock gate, and a second gate that stops the counter and state while recording | the stock OpenROAD flow |
 
-The OTA's current comes from the noise bench (its ground current), the total from the supply bench (3.30 uA, 5.94 uW at tt), and the reference's share is what remains after the OTA and the buffer. The macro `singlespike` has these ports.
+The supply current of each block is given under Results. The macro `singlespike` has these ports.
 
 | pin | direction | meaning |
 |---|---|---|
@@ -73,50 +73,15 @@ A falling wake or rst_n returns it to off within three cycles from any state. Wh
 
 ## Results
 
-doc/datasheet.md gives every row at every corner with its limit, worst figure, margin and source, and the curves, all written by `make datasheet` from the `signoff run` of the clean-clone CI run recorded at the end of this file. Every bench of that run simulates all six analog blocks extracted from their layouts (capacitance only), except where a bench holds fewer blocks (the start-up bench has no feedback network or switches). signoff's own report still labels the rows "on the schematic", and its notes name the kit's standard cells (the pin buffers of the benches and the kit-cell sequencer of the supply bench) as simulated from the kit's SPICE netlist with no layout extracted. The run covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them. All seven configurations ended SIGNOFF PASS.
+Every bench of signoff/singlespike.toml simulates the cells that it holds extracted, capacitance only. The six analog blocks are extracted from their drawn layouts. The kit's standard cells are extracted from the kit's own layout, because each has a [[cell]] entry with parasitics = "c": the sky130_fd_sc_hd__buf_2 pin buffers of the test fixture and of the d_cosim sequencer wrapper, and all 38 cell types of the kit-cell sequencer in the supply bench. signoff labels a row "on the schematic" and names the cell in its notes whenever a bench simulates a cell from its SPICE netlist, so a cell that a new flow run brings into the kit-cell sequencer needs its own entry. The start-up bench holds no feedback network or switches. The command benches (trim, cmrr, wakeup, release, model) take every block from signoff's netlist alone and fail when ngspice reads a subcircuit twice.
 
-| row | limit | least | greatest | worst at |
-|---|---|---|---|---|
-| gain at 1 kHz, electrode to output (dB) | 38.5 to 40.5 | 39.36 | 39.71 | tt |
-| input noise, 100 Hz to 7 kHz (uVrms) | at most 8 | 4.27 | 5.02 | ss_hot |
-| low corner, trimmed code held (Hz) | 50 to 250 | 107.9 | 117.7 | ss_cold |
-| high corner into 1 pF (Hz) | at least 7000 | 7802 | 12710 | ss_cold |
-| wake-up, worse of two starts (us) | at most 200 | 162.5 | 162.5 | every corner |
-| wake-up over 8 mismatch samples (us) | at most 200 | 162.5 | 162.5 | every sample |
-| power-down current, with the sequencer as kit cells (nA) | at most 100 | 6.28 | 14.5 | ff_hot |
-| active power at tt, the recording sequencer's clock included (uW) | at most 9.5 | 5.93 | 5.93 | tt |
-| tone gain after a sequenced wake-up, tt (dB) | 38.5 to 40.5 | 39.59 | 39.59 | tt |
-| tone gain after a sequenced wake-up (dB) | 38.5 to 40.5 | 39.37 | 39.61 | ff_hot |
-| phase margin, recording (deg) | at least 60 | 101.2 | 102.6 | ff_cold |
-| phase margin, settle switches closed (deg) | at least 45 | 94.4 | 95.6 | ff_hot |
-| reference start-up with its real loads (us) | at most 20 | 14.8 | 18.3 | ss_cold |
-| model against transistors, integrated noise (%) | at most 10 | 1.43 | 3.41 | ss_hot |
-| sequencer testbench failures, unknown outputs | 0 | 0 | 0 | |
-| sequencer slack, slow and fast Liberty with 5 % derate (ns) | at least 0 | 0.295 | 0.933 | fast |
-| sequencer DRC violations after routing | 0 | 0 | 0 | |
-| CMRR at 1 kHz, 20 mismatch samples, default and trimmed code (dB, stretch) | at least 70 | 69.04 | 81.4 | tt |
-| NEF at tt (stretch) | at most 3.5 | 2.92 | 2.92 | tt |
-| low corner at the default code (Hz, printed) | | 82.0 | 148.1 | |
-| release noise estimate, three sigma (mV, own row) | at most 4.5 | 2.12 | 2.40 | ff_hot |
-| phase margin over the release, 10 kOhm to 1 GOhm (deg, own row) | at least 45 | 57.8 | 59.9 | ff_cold |
-| smallest saturation margin of every biased device (mV, own row) | at least 50 | 69.3 | 124.4 | ff_hot |
-| vref from the end of releasing (mV, own row) | at most 1 | 0.27 | 0.50 | ss_hot |
-| the model's own input noise (uVrms, own row) | at most 8 | 4.34 | 5.19 | ss_hot |
+The run covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them. The wake-up rows come from transients, in which ngspice's devices are silent, so the noise that the release freezes is estimated apart by the release bench. The release_error_total row holds the noiseless run's settled output step plus that estimate within the wake-up row's 5 mV band. The second kit clock gate of the sequencer stops its counter and state while recording and leaves only the wake synchronizer clocked.
 
-Each drawn block has its own configuration of kind analog, with DRC in KLayout and Magic, LVS with netgen and one row on the extracted block at tt, ss_cold and ff_hot (the reference's at tt alone).
+<!-- results: written by make datasheet from the last signoff run; edit singlespike/datasheet.py, not this part -->
 
-| configuration | row | limit | worst | area |
-|---|---|---|---|---|
-| signoff/ota.toml | open-loop gain at 10 Hz (dB) | at least 66 | 71.1 | 24,587 um2 |
-| signoff/feedback.toml | C1/C2 from the extracted network | 99.7 to 105.9 | 104.3 | 68,135 um2 |
-| signoff/switches.toml | on-resistance of a settle switch while settling (kOhm) | at most 7.3 | 4.75 | 12,295 um2 |
-| signoff/buffer.toml | buffer gain at 1 kHz into 1 pF (dB) | at least -0.75 | -0.397 | 955 um2 |
-| signoff/reference.toml | iota at code 100 (nA) | 96 to 104 | 99.5 | 69,418 um2 |
-| signoff/pseudo_bias.toml | replica current at code 15 over code 1000 | at least 1.48 | 1.762 | 54,616 um2 |
+`make datasheet` writes this part from the last `signoff run`, as `make check` does at its end. Until then doc/datasheet.md holds the figures of the last recorded run.
 
-The logic draws 0.090 uW of the 5.93 uW at tt while recording (1.5 %), with a second kit clock gate that stops its counter and state and leaves only the wake synchronizer clocked. The wake-up figure comes from a transient, in which ngspice's devices are silent, so it includes no noise. Every start ends at the rise of ready, 162.5 us after the wake edge with 72 settle cycles, because the output is already within its 5 mV band when the releasing state ends. The model's own wake-up figure, from a block run of the tracked release and vref's filters, is 163 us at every corner. The noise that the release freezes is estimated apart, by the release bench (20 seeded transients with sources sized from .noise, at every corner), and it stays within 2.40 mV three-sigma. The noise bench's printed figures at every corner include vref's noise (16.0 to 17.5 uVrms from 100 Hz to 7 kHz), gm_load/gm_pair (0.16 to 0.19), and the share of the loads and their cascodes in the amplifier's output noise (9.9 to 13.0 %).
-
-The CMRR stretch row misses by 0.96 dB in two samples of 20. The thinnest binding margins are the start-up at ss_cold (1.7 us) and f_H at ss_cold (11.5 %). Nothing stands in signoff/pending.
+<!-- end of results -->
 
 Runs outside CI, at the crossings of the specification's ranges and at the settle clamps, are recorded in doc/runs.md. Design failures met on the way, with their causes and fixes, are in doc/failures.md, and the reviews are in doc/design_review.rst.
 
@@ -136,7 +101,7 @@ You need ngspice 45, Magic and netgen with the sky130A PDK under `$PDK_ROOT`, Ic
 | `make trim CORNER=ss` | the production trim at 27 C and 1.8 V on a process corner, with f_L before and after |
 | `make wake-cases CORNER=ss_cold` | wake-ups at both settle clamps and after wakes aborted in settling and in releasing |
 | `make model CORNER=tt` | the model's block runs and its comparison with the transistors, on the schematics |
-| `make datasheet` | doc/datasheet.md and its curves from the last `signoff run` in build/signoff |
+| `make datasheet` | doc/datasheet.md and its curves, and the results part of this README, from the last `signoff run` in build/signoff |
 | `make check` | the sizes rebuilt and compared, pytest, then `signoff run` on the six block configurations and on signoff/singlespike.toml, the datasheet, and the pending list |
 
 `make trim`, `make wake-cases`, `make model` and the command-line runs of the Python benches build their netlist from the schematics, while `make sim`, `make corners` and `make crossings` go through signoff and simulate the extracted channel.
