@@ -4,11 +4,13 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/flow/sequencer_routed.v"
 OUTPUT = ROOT / "build/rtl/sequencer_cells.spice"
+CONFIGURATION = ROOT / "signoff/singlespike.toml"
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 
 SUBCIRCUIT = "sequencer_cells"
@@ -253,6 +255,17 @@ def extracted_node(node):
     return node[:-1] if node.endswith("#") else node
 
 
+def unextracted(lines, configuration):
+    """Kit cells of the instance lines that the configuration does not extract from the kit's layout."""
+    try:
+        with Path(configuration).open("rb") as stream:
+            entries = tomllib.load(stream).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise NetlistError(f"{configuration}: {error}") from None
+    extracted = {entry.get("name") for entry in entries if entry.get("parasitics") == "c"}
+    return sorted({line.split()[-1] for line in lines} - extracted)
+
+
 def initial_conditions(flops, values, instance="xcells"):
     """Return .ic lines that start every flip-flop at its register value."""
     lines = []
@@ -273,6 +286,8 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", type=Path, default=NETLIST,
                         help="flat gate netlist from the flow (default: the routed design's)")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--configuration", type=Path, default=CONFIGURATION,
+                        help="signoff configuration that must extract every kit cell written")
     args = parser.parse_args(argv)
 
     if not os.environ.get("PDK_ROOT"):
@@ -284,8 +299,17 @@ def main(argv=None):
     try:
         lines, flops = build(args.netlist, kit)
         starts = initial_conditions(flops, RECORDING)
+        missing = unextracted(lines, args.configuration)
     except (OSError, NetlistError) as error:
         print(f"cells_netlist: {error}", file=sys.stderr)
+        return 1
+
+    # Refuse cells that signoff would simulate from the kit's SPICE netlist
+    # The flip-flops' starting values name the extracted layout's nodes, and the
+    # records say that every kit cell is extracted.
+    if missing:
+        print(f"cells_netlist: {args.configuration} has no [[cell]] entry with parasitics = \"c\" for "
+              f"{', '.join(missing)}", file=sys.stderr)
         return 1
 
     # Write the subcircuit
