@@ -38,6 +38,7 @@ RESULTS_START = "<!-- results: written by make datasheet from the last signoff r
 RESULTS_END = "<!-- end of results -->"
 
 ANALOG_CELLS = ("reference", "ota", "feedback", "pseudo_bias", "switches", "buffer")
+KIT_CELLS = "sky130_fd_sc_hd__"
 LOGIC_BENCHES = ("sequencer", "flow")
 BODE_CORNERS = ("tt", "ss_cold", "ff_hot")
 WAKE_CORNERS = ("tt", "ss_cold")
@@ -301,12 +302,17 @@ def source(row, run):
         raise DatasheetError(f"{bench}: no run folder for row {row.name}")
     held, drawn = bench_cells(bench)
     analog = [cell for cell in run.cells if cell in ANALOG_CELLS and cell in held | drawn]
+    kit = sorted(cell for cell in held - drawn if cell.startswith(KIT_CELLS))
     if not drawn:
         return "schematic"
-    if set(analog) <= drawn:
+    if set(analog) <= drawn and not kit:
         return "extracted"
-    return ("extracted " + ", ".join(cell for cell in analog if cell in drawn) + ", schematic "
-            + ", ".join(cell for cell in analog if cell not in drawn))
+    text = "extracted " + ", ".join(cell for cell in analog if cell in drawn)
+    if not set(analog) <= drawn:
+        text += ", schematic " + ", ".join(cell for cell in analog if cell not in drawn)
+    if kit:
+        text += ", kit netlist " + ", ".join(kit)
+    return text
 
 
 # Figures that the benches print beside their rows
@@ -746,8 +752,9 @@ def document(main, blocks, figures):
         "## Performance",
         "",
         "The margin is the distance from the worst figure to its nearer limit, in the row's unit. A source of "
-        "\"extracted\" means the bench simulated every analog block that it holds from its drawn layout. "
-        "Otherwise the source names the extracted blocks and those that ran as schematics. Mismatch rows give their fixed-seed "
+        "\"extracted\" means the bench simulated every analog block that it holds from its drawn layout and every "
+        "kit standard cell from the kit's own layout. Otherwise the source names the extracted blocks, those that "
+        "ran as schematics and the kit cells that ran from the kit's SPICE netlist. Mismatch rows give their fixed-seed "
         "samples in the corner where they ran. The logic's rows come from Icarus and the stock flow, which time "
         "their own slow and fast Liberty corners.",
         "",

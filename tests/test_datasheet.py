@@ -309,3 +309,16 @@ def test_readme_results_of_a_whole_run(tmp_path, monkeypatch):
     assert "| signoff/ota.toml | open_loop_gain | at least 66 | dB | 71.1 | 24587 |" in lines
     assert any(line.startswith("| ota | 2.170 |") for line in lines)
     assert "at most 0.2 mV from the summing nodes" in text
+
+
+def test_source_names_kit_cells_left_to_the_kit_netlist(tmp_path):
+    bench = tmp_path / "spec" / "ac" / "tt"
+    bench.mkdir(parents=True)
+    blocks = "".join(f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n"
+                     for cell in ("reference", "ota", "feedback", "buffer"))
+    (bench / "cells.spice").write_text(blocks + ".subckt sky130_fd_sc_hd__buf_2 A X\n.ends\n")
+    row = Row("x", "gain", "ac.gain_db", "dB", "")
+    assert source(row, FakeRun(tmp_path)) == "extracted reference, ota, feedback, buffer, kit netlist sky130_fd_sc_hd__buf_2"
+    (bench / "cells.spice").write_text(blocks + "* sky130_fd_sc_hd__buf_2, extracted by Magic\n"
+                                                ".subckt sky130_fd_sc_hd__buf_2 A X\n.ends\n")
+    assert source(row, FakeRun(tmp_path)) == "extracted"
