@@ -73,7 +73,7 @@ A falling wake or rst_n returns it to off within three cycles from any state. Wh
 
 ## Results
 
-Every bench of signoff/singlespike.toml simulates the cells that it holds extracted, capacitance only. The six analog blocks are extracted from their drawn layouts. The kit's standard cells are extracted from the kit's own layout, because each has a [[cell]] entry with parasitics = "c": the sky130_fd_sc_hd__buf_2 pin buffers of the test fixture and of the d_cosim sequencer wrapper, and every cell type of the kit-cell sequencer in the supply bench. signoff labels a row "on the schematic" and names the cell in its notes whenever a bench simulates a cell from its SPICE netlist, so `make cells` fails when the kit-cell sequencer uses a cell that has no such entry. The start-up bench holds no feedback network or switches. The command benches (trim, cmrr, wakeup, release, model) take every block from signoff's netlist alone and fail when ngspice reads a subcircuit twice.
+Every simulated bench of signoff/singlespike.toml runs the cells that it holds extracted, capacitance only. The six analog blocks are extracted from their drawn layouts. The kit's standard cells are extracted from the kit's own layout, because each has a [[cell]] entry with parasitics = "c": the sky130_fd_sc_hd__buf_2 pin buffers of the test fixture and of the d_cosim sequencer wrapper, and every cell type of the kit-cell sequencer in the supply bench. signoff labels a row "on the schematic" and names the cell in its notes whenever a bench simulates a cell from its SPICE netlist, so `make cells` fails when the kit-cell sequencer uses a cell that has no such entry. The supply bench starts the sequencer's flip-flops on node names of the extracted kit layout, so it fails under `signoff sim --schematic`, which takes the kit cells from the kit's SPICE netlist. The start-up bench holds no feedback network or switches. The command benches (trim, cmrr, wakeup, release, model) take every block from signoff's netlist alone and fail when ngspice reads a subcircuit twice.
 
 The run covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them. The wake-up rows come from transients, in which ngspice's devices are silent, so the noise that the release freezes is estimated apart by the release bench. The release_error_total row holds the noiseless run's settled output step plus that estimate within the wake-up row's 5 mV band. The second kit clock gate of the sequencer stops its counter and state while recording and leaves only the wake synchronizer clocked.
 
