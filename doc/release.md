@@ -51,13 +51,16 @@ The bench first runs settle-mode .noise at the summing-node charge probe and pri
 - the reference and pseudo_bias as a noise current into vref, sized from a .noise run at vref in record mode, where the precharge switches are open as they are while releasing,
 - what settle mode adds to that at vref, as a noise current into the reference's vcopy, so the filters sample it when the precharge opens at the fall of settle and then hold it,
 - the whole OTA as a noise voltage in series with its non-inverting input, sized from the charge probe,
-- each settle switch as a noise current of 4kT g(t) across it, where g(t) comes from a copy of the switch at the gate line's voltage, scaled to the switch's own .noise density in settle mode.
+- each settle switch as a noise current of 4kT g(t) across it, where g(t) comes from a copy of the switch at the gate line's voltage, scaled to the switch's own .noise density in settle mode,
+- each electrode (its 10 kOhm series resistance and the rest of its model) as a noise voltage at its tissue side, sized from the charge probe.
+
+The groups that no seeded source stands for (the pseudo-resistors, shunted by the closed switches, the buffer and the rest) may carry at most 5 % of the settle-mode noise power, so the estimate reads at most about 2.5 % low. The bench prints that share as `share_unseeded_pct` and fails above the bound, before it runs any transient.
 
 With the precharge open, the reference puts about 17 uVrms on vref from 100 Hz to 7 kHz, against about 130 uVrms with it closed. Both figures are printed (`vref_record_inband_uvrms`, `vref_settle_inband_uvrms`).
 
 The seeded records are numpy's, shaped in frequency from these densities between 100 Hz and 2 MHz, so the decks set no ngspice seed and a mismatch sample keeps signoff's own draw. Every deck holds the same devices in the same order. Each source starts from its part below 10 kHz, because the transient's operating point holds the first value as if it had always been there. A fast first sample settled vcopy and vref millivolts away from their noiseless values, and the release froze the remainder (5.7 mV three sigma at ss_cold, against 2.3 mV once the start was fixed). The bench prints the ratio of each record's rms to its density (it fails beyond 10 %). Each of the 20 seeds runs a transient from the settle-mode operating point: 20 us of settling, the 64 us release, then record. The error is the output's mean difference from the noiseless run over the last microsecond, with the sources still running, and the figure is three times its rms. Slow noise frozen on the summing nodes is cancelled by the same noise carrying on, so the output is compared rather than the frozen charge. The figure also holds the ordinary recording noise at the output over that microsecond, which makes it somewhat pessimistic.
 
-The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 2 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance. The conductance is averaged over 1 us and read up to 50 ns before record rises, because the sense copies' currents alternate from one time step to the next by picoamperes.
+The noiseless run also prints the release checks: the switch resistance at the end of the release, R C2 / t from 2 us to 64 us, the output step and peak against the recording operating point, and vref's largest disturbance. The step (`release_step_mv`) is the noiseless output's mean difference from the recording operating point over the same last microsecond, 2 us after record rises, so the record edge's kick has passed. `release_error_total_mv` is the step's size plus the three-sigma estimate, and the own row release_error_total holds it within the wake-up row's 5 mV band, because a noisy wake must end in that band too. The conductance is averaged over 1 us and read up to 50 ns before record rises, because the sense copies' currents alternate from one time step to the next by picoamperes.
 
 ## Loop bench
 
@@ -65,7 +68,7 @@ The loop bench also holds the gate line at fixed voltages through a 1 Ohm tie fr
 
 ## Results
 
-The figures below come from the release and loop benches of the clean-clone CI run that the README records, in which every block is extracted from its layout. R C2 / t uses the corner's own C2, which the capacitor corner moves from 180 fF (ff) to 234 fF (ss).
+The figures below come from the release and loop benches of the clean-clone CI run recorded in doc/datasheet.md, in which every block is extracted from its layout. That run's release bench had no electrode sources yet. R C2 / t uses the corner's own C2, which the capacitor corner moves from 180 fF (ff) to 234 fF (ss).
 
 | corner | R at 64 us (MOhm) | R C2 / t | output step (mV) | output peak (mV) | vref disturbance (mV) | release noise, 3 sigma (mV) | release phase margin (deg) | settle phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
@@ -78,6 +81,15 @@ The figures below come from the release and loop benches of the clean-clone CI r
 The drawn gate line carries about 30 fF of wiring, which the replica discharges onto vloc. C_loc is 3.6 pF for that reason. R C2 / t stays below one at every corner, lowest at ff, near 0.5. With only the core extracted and C_loc at 0.97 pF the same benches gave R C2 / t of 0.74 to 1.02 and a release noise of 2.20 to 2.64 mV.
 
 Before the switches and bias cells were drawn, the same benches on the schematics alone (`--schematic`) gave a release noise of 2.28 to 2.58 mV, release margins of 57.3 to 63.7 degrees and settle margins of 94.1 to 96.4 degrees.
+
+With the electrode sources, the settled step and the total, `signoff sim signoff/singlespike.toml release --corner tt` and `--corner ff_hot` gave the figures below, with every block and every kit cell extracted. Each corner took about 9 minutes of one core.
+
+| corner | electrodes' share (%) | share with no source (%) | output step (mV) | release noise, 3 sigma (mV) | release total (mV) |
+|---|---|---|---|---|---|
+| tt | 8.82 | 1.07 | +0.10 | 2.08 | 2.18 |
+| ff_hot | 9.28 | 0.89 | -0.16 | 2.33 | 2.50 |
+
+Adding the electrode sources lowered the tt estimate from 2.21 to 2.08 mV. The bench's own 20 seed decks, rerun in a scratch script with vnep and vnen held at zero, gave 2.21 mV again. The electrodes' own part of the error was 0.99 mV three sigma, and in these 20 seeds it correlated at -0.36 with the rest, so the sum came out lower. With 20 seeds the figure is known to about 16 %. The one-sided 95 % bound of a 20-seed figure is 1.36 times the figure, which puts the tt total at 2.92 mV and the ff_hot total at 3.33 mV.
 
 vref's disturbance is a dip of a few nanoseconds as settle falls. It is back within 0.3 mV after 100 ns and stays within 0.25 mV for the rest of the release. During the release the output stays within 0.9 mV of its recording level with no ringing. The larger switches also double the kick that the hard pull-down gives vref when record rises, and the drawn switches couple about 1 fF more of it. The 3.6 pF on vref in the switches holds it, and the vref bench of the CI run reads 0.27 to 0.50 mV against its 1 mV limit, worst at ss_hot. Opening the switches at once would freeze 8.8 to 11.6 mV three sigma (the .noise estimate of the same probe), so the tracked release gains a factor of four to five. The reference carries 30 to 32 % of the settle-mode noise power at the charge probe, and the estimate keeps it.
 
