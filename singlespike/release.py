@@ -161,7 +161,7 @@ def band_share(freq, power, total, band):
 def unseeded_share(shares, seeded=SEEDED_GROUPS):
     """Share of the noise power in groups that no seeded source stands for."""
     if not shares or not all(math.isfinite(share) and share >= 0 for share in shares.values()):
-        raise MeasurementError(f"group shares {shares} are not finite and positive")
+        raise MeasurementError(f"group shares {shares} are not all finite and not negative")
     return float(sum(share for group, share in shares.items() if group not in seeded))
 
 
