@@ -189,17 +189,6 @@ def clock_edges(runs, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
     return " ".join(f"{time:.9g} {level}" for time, level in points)
 
 
-def _absolute_includes(text, folder, replacements):
-    def place(match):
-        name = match[1]
-        if name in replacements:
-            return f".include {replacements[name]}"
-        path = Path(name)
-        return f".include {path if path.is_absolute() else (folder / path).resolve()}"
-
-    return re.sub(r"(?m)^\.include\s+(\S+)", place, text)
-
-
 def _cosim_copy(folder, root):
     """The d_cosim wrapper with the compiled logic linked into the run folder.
 
@@ -230,8 +219,8 @@ def sequenced_decks(header, netlist, template, folder, root, timeline, operating
     with its expression, and sources maps a marker such as pwl(name) in the template to its points.
     """
     template = Path(template)
-    body = _absolute_includes(template.read_text(), template.parent.resolve(),
-                              {"sequencer_cosim.spice": _cosim_copy(folder, root)})
+    body = spice.inline(template, spice.subcircuits(netlist, WakeupError),
+                        {"sequencer_cosim.spice": _cosim_copy(folder, root)}, WakeupError)
     markers = {"pwl(clock_edges)": clock_edges(timeline.clock_runs()), "pwl(wake_edges)": timeline.wake_edges()}
     markers.update(sources or {})
     for marker in markers:

@@ -264,7 +264,9 @@ def test_decks_carry_the_code_and_both_tissue_nodes(tmp_path):
             "vtp tis_p 0 pwl(tissue_p_edges)\nvtn tis_n 0 pwl(tissue_n_edges)\n"
             "xseq vdd 0 clk rst_n wake bias_en_pin settle_pin ready sequencer_cosim\n")
     template.write_text(body)
-    operating, transient = wakestep.decks("header.spice", "cells.spice", template, tmp_path, tmp_path, step_timeline(), 11)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    operating, transient = wakestep.decks("header.spice", cells, template, tmp_path, tmp_path, step_timeline(), 11)
     for deck in (operating, transient):
         assert ".param fl_b3=1 fl_b2=0 fl_b1=1 fl_b0=1" in deck
         assert "tissue_" not in deck
@@ -272,7 +274,7 @@ def test_decks_carry_the_code_and_both_tissue_nodes(tmp_path):
     assert " 0 20u" in transient.split("tran ")[1].splitlines()[0]
     template.write_text(body.replace("pwl(tissue_n_edges)", "0"))
     with pytest.raises(WakeupError):
-        wakestep.decks("header.spice", "cells.spice", template, tmp_path, tmp_path, step_timeline(), 11)
+        wakestep.decks("header.spice", cells, template, tmp_path, tmp_path, step_timeline(), 11)
 
 
 def test_without_signoff_or_a_corner_the_bench_fails(monkeypatch, capsys):
