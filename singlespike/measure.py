@@ -228,6 +228,17 @@ def _decay_solve(x, v, tau, low, high):
     return baseline, amplitude, float(np.dot(residual, residual))
 
 
+def time_record(t, v):
+    """Time and value records as arrays, checked for shape and for values that are not numbers."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasurementError("time and value records differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("the record holds a value that is not a number")
+    return t, v
+
+
 def decay_fit(t, v, t_step, t_from, t_to):
     """Fit baseline, amplitude and tau to v between t_from and t_to, after a step at t_step.
 
@@ -236,12 +247,7 @@ def decay_fit(t, v, t_step, t_from, t_to):
     tail beside it. jump_v is the fitted curve at t_step less the record there. A best tau
     at the search's shortest fails, and one at its longest is flagged.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
-        raise MeasurementError("time and value records differ in shape")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("the record holds a value that is not a number")
+    t, v = time_record(t, v)
 
     # ngspice writes time to eight digits, so the event steps of d_cosim can repeat a time
     if np.any(np.diff(t) < 0):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from singlespike import spice
-from singlespike.measure import MeasurementError, read_wrdata
+from singlespike.measure import MeasurementError, read_wrdata, time_record
 from singlespike.corners import CornerError, cells_netlist, corner_files, signoff_conditions
 
 TEMPLATE = Path("benches/wakeup.sp")
@@ -88,12 +88,7 @@ class WakeupError(RuntimeError):
 
 def settling_time(t, v, target, tolerance, t_from, t_to):
     """Time from t_from until v enters the band target +- tolerance and stays in it up to t_to."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
-        raise MeasurementError("time and value records differ in shape")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("the record holds a value that is not a number")
+    t, v = time_record(t, v)
     if t_from < t[0] or t_to > t[-1] or t_to <= t_from:
         raise MeasurementError(f"the window {t_from:g} to {t_to:g} s lies outside the record")
 
