@@ -52,12 +52,12 @@ xmr3 mr2 vgps vref vwell sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=24 ad=3.48 as=
 xmhold vgps hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long like the code switches, because it sits open on vgps while recording
 
 * precharge replica
-* A short replica at about 80 times the code current lands the gate line a few tens of
-* millivolts below its operating point during settling, and the accurate replica pulls up
-* from there in well under a millisecond. Its sinks run from the input diode's gate and
-* stay on while recording, so that vref carries the same load before and after the
-* switch opens, and the open switch sees only millivolts.
-xmfr vfast vfast vfeed vwell sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 2 um, because a 1 um replica spread its landing over 25 mV of process; lands 15 to 30 mV below the replica, on the conductive side
+* A short replica at about 80 times the code current lands the gate line 15 to 45 mV
+* below its operating point during settling, and the accurate replica pulls up from
+* there to within 2 mV in about 2 ms at the trimmed codes. Its sinks run from the input
+* diode's gate and stay on while recording, so that vref carries the same load before
+* and after the switch opens, and the open switch sees only millivolts.
+xmfr vfast vfast vfeed vwell sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 2 um, because a 1 um replica spread its landing over 25 mV of process; lands below the replica at every corner and code, on the conductive side
 xmfu0 vfast ips vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 nA a unit, weighted as the code units
 xmfb0 f0 ips vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit
 xmfb1 f1 ips vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=2 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ two units

@@ -40,7 +40,7 @@ xn_short1 trim_c ib_trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 * The injector pulls the PMOS gates down until the core's own current empties kick.
 * Once kick is low, no start-up branch carries current.
 xn_arm kick_ground bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the injector in power-down
-xn_inject pbias kick kick_ground vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA pull the PMOS gates down, 16 um because 0.42/20 fails the zero-supply operating point at ss
+xn_inject pbias kick kick_ground vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA pull the PMOS gates down; 8 um, because 0.42/16 left the start-up at ss_cold within 2 us of its limit, and 0.42/20 fails the zero-supply operating point at ss
 xn_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, empties kick once the core runs
 xp_disarm kick bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, raises kick in power-down
 xc_kick kick vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts kick with the supply on a ramp from zero
