@@ -291,3 +291,35 @@ With every block drawn and every configuration signed off, the channel was revie
      - Breaks wake-up in a share of wakes, unseen
      - The release bench's noiseless error after the record edge is added to its three-sigma estimate. The coupling part waits for the drawn macro.
      - Own row release_error_total. The coupling part is not covered yet.
+
+Review of the gate line's hold and precharge
+--------------------------------------------
+
+The change that answers V1 to V4 (the hold, the precharge replica, the 2 um divider and its boost, the latch set by record, the 200 nA vwell chain, the stronger injector and the smaller load) was reviewed from the specification, the plan and the change alone, with scratch decks on the schematics at every corner. The review found no case that breaks a binding row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - On the schematics the low corner at ss with high passives, 27 C and 1.8 V fell from 68 to 62 Hz at code 8, so the trim picked the last code, 15, and held 89.9 Hz at ss_cold. The cause is the kit model's current per finger, which at 11 pA rises with the finger count (a single 0.5/2 nfet carries 20 % less than one finger of an nf=16 device), while the schematic's ndiv diode has 16 fingers and its units one to eight. The extracted cell has every finger as its own device, and there the trim at ss_cold picks code 11 (`signoff sim signoff/singlespike.toml trim --corner ss_cold`: 77.2 Hz at code 8, 100.9 Hz held), leaving four codes of upward range.
+     - Margin on the schematics only
+     - None in the design. The schematics keep their multi-finger devices, so `make trim`, `make wake-cases` and `make model` on the schematics read the low corner at ss up to about 30 % low.
+     - The trim bench at every corner on the extracted cell, row low_corner.
+   * - B2
+     - At codes 0 to 3 the precharge replica runs on 1 to 4 nA and does not finish within settling. At code 0 with 72 cycles vgps ends settling 38 to 46 mV low and needs 5 to 20 ms after ready to come within 1 mV. At code 3 with 48 cycles, ss_cold is 5.1 mV low 2 ms after ready.
+     - Low, no trimmed code is affected (the extracted trim picks 6 to 11)
+     - Not fixed. A floor on the precharge current would need the replica widened with it to keep the landing, and code 0 lies below 50 Hz at every corner.
+     - gate_line_after_wake at code 1000 only. The low codes are not covered.
+   * - B3
+     - The injector's comment still explained a 16 um length, the precharge replica's comment claimed well under a millisecond where the runs show up to 2 ms, and vwell still overshoots to 1.35 to 1.62 V for 1 to 2 us after bias_en (the hold keeps it off the gate line, but does not remove it).
+     - Record
+     - The comments give the figures of the runs.
+     - None needed.
+
+The review also found sound, on the schematics: power-down current of the macro alone (1.25 nA at ff_hot), active power at tt (6.215 uW against 5.931 uW before), the precharge landing 15 to 28 mV below the operating point at every corner and code without mismatch and within 5.4 mV over 30 mismatch seeds at codes 1, 8 and 15, wakes after 5 us and 100 us of power-down and after a 2 us enable pulse, the hold clamp against the replica in the starting state, the boost's effect on ips, leakage onto vgps at ff_hot (0.64 pA from the clamp against a 21 pA unit), the reference's start-up from enable edges and supply ramps of 10 us to 10 ms, a unique recording operating point at every corner, and input noise at tt (4.384 uVrms, unchanged by the precharge sinks). It did not check short power-downs at ff, where its transients stopped at the fall of bias_en for the old and new netlists alike, nor the extracted blocks or the real sequencer.
