@@ -55,7 +55,7 @@ The supply current of each block is given under Results. The macro `singlespike`
 | out | output | buffered output for a 1 pF ADC sampling capacitor |
 | bias_en | input | from the sequencer: 1 runs the channel, 0 powers it down |
 | settle | input | from the sequencer: 1 closes the fast-settle switches, and its fall starts the release |
-| record | input | from the sequencer's ready: 1 pulls the settle gates hard to vss and opens vref's precharge |
+| record | input | from the sequencer's ready: 1 pulls the settle gates hard to vss, opens vref's precharge and sets the hold latch |
 | ib_trim2..0 | input | reference current trim, about 8 % a step, 100 nominal |
 | fl_trim3..0 | input | pseudo-resistor bias code, 1000 nominal |
 
