@@ -66,7 +66,7 @@ MACRO_PINS = {
     "out": ("output", "buffered output for a 1 pF ADC sampling capacitor"),
     "bias_en": ("input", "from the sequencer, 1 runs the channel and 0 powers it down"),
     "settle": ("input", "from the sequencer, 1 closes the fast-settle switches and its fall starts the release"),
-    "record": ("input", "from the sequencer's ready, 1 pulls the settle gates to vss and opens vref's precharge"),
+    "record": ("input", "from the sequencer's ready, 1 pulls the settle gates to vss, opens vref's precharge and sets the hold latch"),
     "ib_trim2": ("input", "reference current trim, MSB, about 8 % a step, 100 is nominal"),
     "ib_trim1": ("input", "reference current trim"),
     "ib_trim0": ("input", "reference current trim, LSB"),
