@@ -9,7 +9,7 @@ CURRENT_FLOOR_A = 1e-9
 
 # Devices that work in triode by intent: switches, clamps, the settle gate line's drivers,
 # trim shorts, logic inverters and pseudo-resistors, with their replicas.
-TRIODE = re.compile(r"\.(xs[mp]|xsi[pn]|xup\d|xdn_\w+|xrsw|xsample|xj[np]|xin[pn]|xms\d|xmpass|xmoff|xn_short\d|xn_vref_short\d|xn_copy_short\d|xn_hold_\w+|xp_hold_\w+|"
+TRIODE = re.compile(r"\.(xs[mp]|xsi[pn]|xup\d|xdn_\w+|xrsw|xsample|xj[np]|xin[pn]|xms\d|xmfs\d|xmsb|xmpre|xmhold|xn_short\d|xn_vref_short\d|xn_copy_short\d|xn_hold_\w+|xp_hold_\w+|"
                     r"xp_invert|xn_invert|x[pn]_record_invert|x[pn]_seen\d|x[pn]_unseen\d|x[pn]_precharge\d|xn_arm|xp_disarm|xn_inject|xp_follow_supply|"
                     r"xp_charge_gate|xp_charge_sink|xp_filter_\w+|xrp[mp]\d|xmr\d)\.")
 
