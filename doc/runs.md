@@ -4,40 +4,45 @@ These runs are too long or too many for CI, or were made once before the corners
 
 ## Crossings of the specification's ranges
 
-The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V. The crossings below swap the supply. They were made with `make crossings`, which runs `signoff sim signoff/singlespike.toml BENCH --corner CORNER --at vdd=V` for the startup, ac, noise, loop, cmrr, supply, function, wakeup, vref and release benches. The run below was made after every block was drawn, on the same design as the CI run that the README records, so every block is simulated extracted.
+The five corners of the configuration pair slow with 1.62 V and fast with 1.98 V. The crossings below swap the supply. They were made with `make crossings`, which runs `signoff sim signoff/singlespike.toml BENCH --corner CORNER --at vdd=V` for the startup, ac, noise, loop, cmrr, supply, function, wakeup, wake_step, gate_wake, vref and release benches. The run below was made after the pseudo-resistor gate line was held and precharged at wake, the vwell chain raised to 200 nA and the load capacitor cut to 2.22 pF, with every analog block extracted. The ff crossing ran before the kit's standard cells were extracted and before the release bench carried the electrodes' noise, and the supply bench of the ss crossing was run again on its own after the kit-cell netlist was rebuilt (`signoff sim signoff/singlespike.toml supply --corner ss_cold --at vdd=1.98`).
 
 | figure | ff, 70 C, 1.62 V | ss, 0 C, 1.98 V | limit |
 |---|---|---|---|
-| gain at 1 kHz (dB) | 39.38 | 39.71 | 38.5 to 40.5 |
-| f_H (kHz) | 12.36 | 8.08 | at least 7 |
-| noise, 100 Hz to 7 kHz (uVrms) | 4.93 | 4.41 | at most 8 |
-| NEF | 3.09 | 2.86 | at most 3.5 (stretch, tt) |
-| vref noise, 100 Hz to 7 kHz (uVrms) | 16.9 | 16.4 | printed |
-| loads' share of the amplifier's noise (%) | 10.2 | 12.8 | printed |
-| smallest saturation margin (mV) | 75.3 | 120.0 | at least 50 |
-| phase margin recording, settle, release (deg) | 102.3, 94.2, 58.2 | 101.7, 96.0, 59.3 | 60, 45, 45 |
-| A_OL (dB) | 73.5 | 76.6 | 66 in the gain budget |
-| start-up (us) | 15.79 | 16.76 | at most 20 |
+| gain at 1 kHz (dB) | 39.37 | 39.72 | 38.5 to 40.5 |
+| f_H (kHz) | 13.58 | 8.82 | at least 7 |
+| f_H over 20 mismatch samples (kHz) | 12.62 to 15.33 | 8.11 to 10.22 | at least 7 (own row at ss_cold) |
+| noise, 100 Hz to 7 kHz (uVrms) | 4.96 | 4.40 | at most 8 |
+| NEF | 3.11 | 2.85 | at most 3.5 (stretch, tt) |
+| vref noise, 100 Hz to 7 kHz (uVrms) | 15.9 | 15.6 | printed |
+| loads' share of the amplifier's noise (%) | 10.0 | 12.9 | printed |
+| smallest saturation margin (mV) | 78.2 | 117.9 | at least 50 |
+| phase margin recording, settle, release (deg) | 102.0, 94.2, 58.2 | 101.6, 95.9, 59.3 | 60, 45, 45 |
+| A_OL (dB) | 73.8 | 76.6 | 66 in the gain budget |
+| start-up, and over 8 mismatch samples (us) | 15.47, 14.10 to 15.83 | 17.34, 17.01 to 17.83 | at most 20 |
 | wake-up, 8 mismatch samples (us) | 162.5 | 162.5 | at most 200 |
-| tone gain after a sequenced wake-up (dB) | 39.37 | 39.61 | 38.5 to 40.5 |
-| active power, the recording sequencer included (uW) | 6.65 | 5.60 | at most 9.5 (tt) |
-| power-down current (nA) | 9.7 | 7.7 | at most 100 |
-| vref against its recording point after releasing (mV) | 0.35 | 0.58 | at most 1 |
-| release noise estimate, three sigma (mV) | 2.40 | 2.07 | at most 4.5 |
-| CMRR, 20 mismatch samples (dB) | 52.8 to 84.8 | 71.5 to 81.9 | at least 70 (stretch) |
+| tone gain after a sequenced wake-up (dB) | 39.45 | 39.70 | 38.5 to 40.5 |
+| low corner after a wake, worse fit (Hz) | 133.0 | 120.1 | 50 to 250 (own row) |
+| spread of the two fits of a start | 0.036 | 0.153 | at most 0.2 (own row) |
+| gate line 2 ms after ready, code 1000 (mV) | 1.79 | 0.55 | at most 3 (own row) |
+| active power, the recording sequencer included (uW) | 6.97 | 5.96 | at most 9.5 (tt) |
+| power-down current (nA) | 10.4 | 16.7 | at most 100 |
+| vref against its recording point after releasing (mV) | 0.42 | 0.34 | at most 1 |
+| release noise estimate, three sigma (mV) | 2.44 | 1.94 | at most 4.5 |
+| release total, settled step and three sigma (mV) | not run | 2.14 | at most 5 (own row) |
+| CMRR, 20 mismatch samples (dB) | 54.9 to 80.3 | 73.8 to 82.5 | at least 70 (stretch) |
 
-Every block kept working, and every binding row and own row held at both crossings. CMRR missed its stretch limit in 18 of 20 samples at ff, 70 C, 1.62 V (15 of 20 before the switches and bias cells were drawn). There the untrimmed low corner sits near 200 Hz, and pseudo-resistor mismatch weighs more at 1 kHz. At ff_hot itself (1.98 V), `python3 -m singlespike.cmrr --corner ff_hot` gave 55.3 dB at the default code and 54.5 dB at the trimmed code without mismatch on the schematics, so the weakness belongs to the fast, hot process and not to the crossing. CI holds the stretch row at tt only. An earlier run at ss, 0 C, 1.98 V gave no CMRR figure: in mismatch sample 10, code 0 put f_L near 1 Hz, below the trim sweep's start, and the search stopped. The sweep now starts at 0.1 Hz.
+Every block kept working, and every binding row and own row held at both crossings. CMRR missed its stretch limit in 18 of 20 samples at ff, 70 C, 1.62 V, as in the runs before. There the untrimmed low corner sits near 150 Hz, and pseudo-resistor mismatch weighs more at 1 kHz. At ff_hot itself (1.98 V), `python3 -m singlespike.cmrr --corner ff_hot` gave 55.3 dB at the default code and 54.5 dB at the trimmed code without mismatch on the schematics in an earlier run, so the weakness belongs to the fast, hot process and not to the crossing. CI holds the stretch row at tt only.
 
-The trim crossings swap the passives against the transistors. They were made with `python3 -m singlespike.trim --corner PROCESS --res R --cap C` (part of `make crossings`), which builds its netlist from the schematics, and the same run gave the same figures as before the blocks were drawn.
+The trim crossings swap the passives against the transistors. They were made with `python3 -m singlespike.trim --corner PROCESS --res R --cap C` (part of `make crossings`), which builds its netlist from the schematics. The schematics write the code divider's diode and its copies with several fingers to a device, and the kit's model gives a 0.5/2 um finger of an nf=16 device about 20 % more current at 11 pA than a single finger, so these runs read the low corner up to about 30 % lower than the extracted cell, whose fingers are separate devices. The extracted trim at ss_cold picks code 11 (`signoff sim signoff/singlespike.toml trim --corner ss_cold`), where the schematics below pick code 15 for ss with high passives.
 
-| trim crossing | f_L at the default code (Hz) | code picked | f_L held (Hz) |
+| trim crossing, schematics | f_L at the default code (Hz) | code picked | f_L held (Hz) |
 |---|---|---|---|
-| ss transistors, low passives | 126.6 | 7 | 108.4 |
-| ss transistors, high passives | 75.6 | 12 | 108.5 |
-| ff transistors, high passives | 134.6 | 6 | 111.2 |
-| ff transistors, low passives | 219.9 | 3 | 117.1 |
-| tt transistors, high passives | 101.7 | 9 | 112.9 |
-| tt transistors, low passives | 169.1 | 5 | 116.2 |
+| ss transistors, low passives | 106.6 | 9 | 116.3 |
+| ss transistors, high passives | 62.2 | 15 | 106.6 |
+| ff transistors, high passives | 145.0 | 5 | 107.2 |
+| ff transistors, low passives | 238.9 | 2 | 99.0 |
+| tt transistors, high passives | 96.4 | 10 | 116.7 |
+| tt transistors, low passives | 162.9 | 5 | 113.0 |
 
 ## Wake-up cases
 
