@@ -41,17 +41,17 @@ The gates of devices shorter than about 0.7 um leave no room for the usual via p
 
 ## Bias cells
 
-`pseudo_bias` (351 x 156 um) stands in rows like the core. Its replica is 72 single pfet_01v8_lvt devices of 0.5/20 um, the same cell as the feedback's pseudo-resistors, upright in six rows of twelve on vwell, with the three levels of the stack interleaved along each row. The 17 code units stand in one row, placed so that every binary weight has its centroid in the middle, with the unit diode and the base unit beside the middle unit. The 32-finger input diode and the 56-finger pmos divider are drawn as pieces of four fingers, with their one-finger copies in the middle of their groups.
+`pseudo_bias` (308 x 176 um) stands in rows like the core. Its replica is 72 single pfet_01v8_lvt devices of 0.5/20 um, the same cell as the feedback's pseudo-resistors, upright in six rows of twelve on vwell, with the three levels of the stack interleaved along each row. The 16 code units stand in one row between the four pieces of the 16-finger ndiv diode, placed so that every binary weight has its centroid in the middle, and the 16 units of the precharge replica's sinks stand in the next row in the same pattern. The 32-finger input diode is drawn as pieces of four fingers around its one-finger copy, with the four pieces of the boost at the ends of its outer rows. The 56-finger pmos divider and its 16-finger copy are drawn as pieces of four fingers in three rows, the copy's pieces placed symmetrically among the divider's. The code switches, the hold clamp, the boost and precharge switches and the 50/2 um precharge replica share one row.
 
-`reference` (282 x 246 um) has one row for each group below.
+`reference` (250 x 243 um) has one row for each group below.
 
 | row | holds |
 |---|---|
 | start-up | xc_kick, the arm, injector, sense and disarm devices |
 | nmos mirror | eight wide units around xn_unit, the two ibuf units either side, then the sink diodes between the two sinks, dummies at the ends |
-| pmos mirror | 27 units of 1/4 um on pbias in mirrored pairs (diode, feed, iota, ips, vwell), dummies at the ends |
-| copies | the five copy units between the two sink feeds, the follower's supply switch and the pmos clamps |
-| chains | the copy chain's lift and replica, then the follower halves either side of xn_lift, then xn_replica |
+| pmos mirror | 22 units of 1/4 um on pbias in mirrored pairs (diode, feed, iota, ips), dummies at the ends |
+| copies | the five copy units alternating with the five 1/2 um vwell feeds between the two sink feeds, the follower's supply switch and the pmos clamps |
+| chains | the copy chain's replica, its lift between the two follower halves, then the vwell chain's replica and lift |
 | switches and logic | the trim shorts, the nmos clamps, the nmos half of the latch and precharge gate |
 | pmos logic | the pmos half of the latch, the enable and record inverters and the precharge gate |
 | filters | both pseudo-resistor filters and precharge switches, each in the well of its own input |
@@ -84,7 +84,7 @@ Each configuration is of kind analog and runs DRC in KLayout and Magic, LVS with
 | signoff/switches.toml | larger on-resistance of xsm and xsp, settling, both ends near 0.6 V (kOhm) | at most 7.3 | the switch's pole with C1 (21.5 pF extracted) must stay five times above the settle loop's crossover, highest at ff_hot (201 kHz) |
 | signoff/buffer.toml | gain from in to out at 1 kHz into the 1 pF ADC capacitor, 100 nA into ibuf (dB) | at least -0.75 | every other term of the gain budget leaves 39.25 dB at its worst corner, so 38.5 dB holds with up to 0.75 dB of buffer loss |
 | signoff/reference.toml | iota at code 100 into 0.55 V, tt only (nA) | 96 to 104 | 100 nA by design, within half of the trim's 8 % step |
-| signoff/pseudo_bias.toml | replica current at code 15 over code 1000, 20 nA into ips | at least 1.48 | the trim runs at 27 C, where the lowest f_L at the default code is 75.6 Hz, and code 15 must lift it to the 111.8 Hz target |
+| signoff/pseudo_bias.toml | replica current at code 15 over code 1000, 20 nA into ips, with the precharge replica fed apart | at least 1.48 | the trim runs at 27 C, where the lowest f_L at the default code was 75.6 Hz, and code 15 must lift it to the 111.8 Hz target |
 
 The planted fault tests/faults/ota_pair_drain_crossed.patch wires two halves of xm1 to n2 and must be caught by LVS. tests/faults/buffer_body_on_vdd.patch ties the follower's body to vdd in both the schematic and the layout, so LVS still passes and the gain rows must catch it. The two faults of the reference (startup_injector_disarmed and reference_mirror_counts_swapped) likewise patch the schematic and layout/bias.py alike and rebuild the layout, because a drawn block is simulated from its layout and a schematic patch alone would only fail LVS.
 
