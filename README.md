@@ -73,13 +73,88 @@ A falling wake or rst_n returns it to off within three cycles from any state. Wh
 
 ## Results
 
-Every simulated bench of signoff/singlespike.toml runs the cells that it holds extracted, capacitance only. The six analog blocks are extracted from their drawn layouts. The kit's standard cells are extracted from the kit's own layout, because each has a [[cell]] entry with parasitics = "c": the sky130_fd_sc_hd__buf_2 pin buffers of the test fixture and of the d_cosim sequencer wrapper, and every cell type of the kit-cell sequencer in the supply bench. signoff labels a row "on the schematic" and names the cell in its notes whenever a bench simulates a cell from its SPICE netlist, so `make cells` fails when the kit-cell sequencer uses a cell that has no such entry. The supply bench starts the sequencer's flip-flops on node names of the extracted kit layout, so it fails under `signoff sim --schematic`, which takes the kit cells from the kit's SPICE netlist. The start-up bench holds no feedback network or switches. The command benches (trim, cmrr, wakeup, release, model) take every block from signoff's netlist alone and fail when ngspice reads a subcircuit twice.
+Every simulated bench of signoff/singlespike.toml runs the cells that it holds extracted, capacitance only. The six analog blocks are extracted from their drawn layouts. The kit's standard cells are extracted from the kit's own layout, because each has a [[cell]] entry with parasitics = "c": the sky130_fd_sc_hd__buf_2 pin buffers of the test fixture and of the d_cosim sequencer wrapper, and every cell type of the kit-cell sequencer in the supply bench. signoff labels a row "on the schematic" and names the cell in its notes whenever a bench simulates a cell from its SPICE netlist, so `make cells` fails when the kit-cell sequencer uses a cell that has no such entry. The supply bench starts the sequencer's flip-flops on node names of the extracted kit layout, so it fails under `signoff sim --schematic`, which takes the kit cells from the kit's SPICE netlist. The start-up bench holds no feedback network or switches. The command benches (trim, cmrr, wakeup, wake_step, release, model) take every block from signoff's netlist alone and fail when ngspice reads a subcircuit twice.
 
-The run covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them. The wake-up rows come from transients, in which ngspice's devices are silent, so the noise that the release freezes is estimated apart by the release bench. The release_error_total row holds the noiseless run's settled output step plus that estimate within the wake-up row's 5 mV band. The second kit clock gate of the sequencer stops its counter and state while recording and leaves only the wake synchronizer clocked.
+The run covers the five corners of the specification (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C, with resistors and capacitors moved with the process) and fixed-seed mismatch samples at tt where a row asks for them, or at ss_cold for the own rows high_corner_mismatch and startup_mismatch. The wake-up rows come from transients, in which ngspice's devices are silent, so the noise that the release freezes is estimated apart by the release bench. The release_error_total row holds the noiseless run's settled output step plus that estimate within the wake-up row's 5 mV band. The second kit clock gate of the sequencer stops its counter and state while recording and leaves only the wake synchronizer clocked.
+
+The channel records from the rise of ready. pseudo_bias holds the pseudo-resistor gate line at vss from power-down until settle rises, and a short precharge replica lands it on the conductive side of its operating point during settling, so the low corner is the trimmed one within about 2 ms of ready. The wake_step bench shows it at the trimmed code of every corner: a 100 uV electrode step 1 ms after ready and one of the other sign 40 ms after ready, each read as an effective low corner from the output's decay (own rows low_corner_after_wake and low_corner_after_wake_spread). The gate_wake bench holds the gate line itself within 3 mV of its operating point 2 ms after ready, and the planted fault pseudo_bias_hold_disarmed must fail it.
 
 <!-- results: written by make datasheet from the last signoff run; edit singlespike/datasheet.py, not this part -->
 
-`make datasheet` writes this part from the last `signoff run`, as `make check` does at its end. Until then doc/datasheet.md holds the figures of the last recorded run.
+The figures in this part come from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-25 21:14 UTC on commit ed8c383 with uncommitted changes. It ended SIGNOFF PASS. The drawn blocks' own configurations ran in the same checkout, and doc/datasheet.md gives every corner of every row.
+
+The channel draws these currents at tt while recording.
+
+| part | current (uA) | taken from |
+|---|---|---|
+| ota | 2.133 | the noise bench, the ground current of a copy of the OTA held at its pins |
+| buffer | 0.545 | the noise bench, the supply current of a copy of the buffer held at its pins |
+| sequencer as kit cells | 0.104 | the supply bench, the logic's own supply |
+| reference, pseudo_bias and the rest | 0.717 | the total less the parts above |
+| total | 3.499 | the supply bench, 6.298 uW at 1.8 V |
+
+| row | limit | unit | least | greatest | worst at | status |
+|---|---|---|---|---|---|---|
+| gain | 38.5 to 40.5 | dB | 39.35 | 39.71 | tt | met |
+| noise | at most 8 | uVrms | 4.273 | 5.03 | ss_hot | met |
+| low_corner | 50 to 250 | Hz | 100.9 | 128.5 | ss_cold | met |
+| high_corner | at least 7000 | Hz | 8509 | 13970 | ss_cold | met |
+| wakeup | at most 200 | us | 162.5 | 162.5 | tt | met |
+| wakeup_mismatch | at most 200 | us | 162.5 | 162.5 | tt sample 1 | met |
+| powerdown_current | at most 100 | nA | 13.23 | 22.38 | ff_hot | met |
+| active_power | at most 9.5 | uW | 6.298 | 6.298 | tt | met |
+| function_typical | 38.5 to 40.5 | dB | 39.68 | 39.68 | tt | met |
+| function | 38.5 to 40.5 | dB | 39.44 | 39.68 | ss_cold | met |
+| phase_margin | at least 60 | deg | 101 | 102.3 | ff_cold | met |
+| phase_margin_settle | at least 45 | deg | 94.35 | 95.56 | ff_hot | met |
+| startup | at most 20 | us | 15.26 | 17.83 | ss_cold | met |
+| model_noise | at most 10 | % | 1.572 | 3.423 | ss_hot | met |
+| sequencer_bench | at most 0 |  | 0 | 0 |  | met |
+| sequencer_reset | at most 0 |  | 0 | 0 |  | met |
+| sequencer_slack_slow | at least 0 | ns | 0.933 | 0.933 |  | met |
+| sequencer_slack_fast | at least 0 | ns | 0.295 | 0.295 |  | met |
+| sequencer_routing | at most 0 |  | 0 | 0 |  | met |
+| cmrr | at least 70 | dB | 71.53 | 81.2 | tt sample 7 | met (stretch) |
+| nef | at most 3.5 |  | 2.924 | 2.924 | tt | met (stretch) |
+| low_corner_untrimmed | printed | Hz | 77.23 | 161.1 |  | printed |
+| release_noise | at most 4.5 | mV | 1.937 | 2.379 | ff_hot | met |
+| release_error_total | at most 5 | mV | 2.186 | 2.564 | ss_hot | met |
+| phase_margin_release | at least 45 | deg | 54.03 | 59.88 | ff_cold | met |
+| saturation_margin | at least 50 | mV | 72.25 | 122 | ff_hot | met |
+| vref_settling | at most 1 | mV | 0.3305 | 0.5212 | ss_hot | met |
+| model_noise_level | at most 8 | uVrms | 4.351 | 5.202 | ss_hot | met |
+| low_corner_after_wake | 50 to 250 | Hz | 94.94 | 139.9 | ss_cold | met |
+| low_corner_after_wake_spread | at most 0.2 |  | 0.04251 | 0.172 | ss_cold | met |
+| gate_line_after_wake | at most 3 | mV | 0.4149 | 1.764 | tt | met |
+| startup_mismatch | at most 20 | us | 17.46 | 18.39 | ss_cold sample 8 | met |
+| high_corner_mismatch | at least 7000 | Hz | 7827 | 9889 | ss_cold sample 15 | met |
+
+The rows release_noise and release_error_total are estimates from 20 seeded transients of the release at each corner, with noise sources sized from settle-mode .noise. With 20 seeds the one-sided 95 % upper bound of the three-sigma figure is 1.36 times the figure, from the chi-square distribution with 20 degrees of freedom. The total's bound adds the same margin to its noise part.
+
+| corner | release_noise (mV) | 95 % bound (mV) | release_error_total (mV) | total at the bound (mV) |
+|---|---|---|---|---|
+| tt | 2.138 | 2.902 | 2.232 | 2.997 |
+| ss_cold | 1.937 | 2.629 | 2.186 | 2.879 |
+| ss_hot | 2.185 | 2.966 | 2.564 | 3.345 |
+| ff_cold | 2.115 | 2.871 | 2.28 | 3.037 |
+| ff_hot | 2.379 | 3.23 | 2.513 | 3.364 |
+
+At the bound the total reaches 3.364 mV at ff_hot, against its limit of at most 5 mV.
+
+The model bench's wake-up figure (t_wake_model_us) is not a simulated wake-up. It is the length of the sequence, 163 us with 72 settle cycles, plus the time that the block runs' release error takes to decay into the 5 mV band. That error is the output's difference from its recording operating point once record has opened the switches, at most 0.6175 mV from the summing nodes and 0.2674 mV from vref over the corners. The decay adds 0 us, and the figure reads 163 us.
+
+Each drawn block is signed off by its own configuration of kind analog, with DRC in KLayout and Magic, LVS with netgen and one row on the extracted block.
+
+| configuration | row | limit | unit | worst | area (um2) |
+|---|---|---|---|---|---|
+| signoff/buffer.toml | buffer_gain | at least -0.75 | dB | -0.3974 | 955 |
+| signoff/feedback.toml | capacitor_ratio | 99.7 to 105.9 |  | 104.3 | 67801 |
+| signoff/ota.toml | open_loop_gain | at least 66 | dB | 71.12 | 24587 |
+| signoff/pseudo_bias.toml | code_reach | at least 1.48 |  | 1.75 | 54259 |
+| signoff/reference.toml | iota | 96 to 104 | nA | 99.52 | 60790 |
+| signoff/switches.toml | settle_switch_resistance | at most 7.3 | kOhm | 4.746 | 12295 |
+
+- Pending, antenna: Magic's antenna check with the kit's rules found nine violations on the drawn switches, reference and pseudo_bias in the review of the drawn channel, and no make target checks the drawn blocks yet.
 
 <!-- end of results -->
 
@@ -121,4 +196,4 @@ You need ngspice 45, Magic and netgen with the sky130A PDK under `$PDK_ROOT`, Ic
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws every block, runs pytest, then `signoff run` on the seven configurations, writes the datasheet and prints signoff/pending. Its last run on a clean clone with an empty HOME took 33 min 20 s of wall time on 8 cores. Each of the seven configurations ended SIGNOFF PASS.
+`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws every block, runs pytest, then `signoff run` on the seven configurations, writes the datasheet and prints signoff/pending. Its last run on a clean clone with an empty HOME took 33 min 22 s of wall time on 8 cores, over the aim of 30 minutes, and 199 CPU minutes. Each of the seven configurations ended SIGNOFF PASS.

@@ -4,7 +4,7 @@
 
 singlespike is one neural spike recording channel for SKY130 at 1.8 V. A capacitive-feedback amplifier with a telescopic cascode OTA gives about 40 dB from the electrode to a source-follower output that drives a 1 pF ADC sampling capacitor. MOS pseudo-resistors across C2 set the low corner, which a 4-bit code trims once per process corner. A beta-multiplier reference biases the channel, and a SystemVerilog sequencer wakes it from power-down through fast settle and a tracked release.
 
-Every figure below comes from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-25 16:33 UTC on commit c5b3cdc, with signoff 1.6c and the verdict SIGNOFF PASS. The drawn blocks were signed off by their own configurations in the same checkout: signoff/buffer.toml (SIGNOFF PASS), signoff/feedback.toml (SIGNOFF PASS), signoff/ota.toml (SIGNOFF PASS), signoff/pseudo_bias.toml (SIGNOFF PASS), signoff/reference.toml (SIGNOFF PASS), signoff/switches.toml (SIGNOFF PASS).
+Every figure below comes from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-25 21:14 UTC on commit ed8c383 with uncommitted changes, with signoff 1.6c and the verdict SIGNOFF PASS. The drawn blocks were signed off by their own configurations in the same checkout: signoff/buffer.toml (SIGNOFF PASS), signoff/feedback.toml (SIGNOFF PASS), signoff/ota.toml (SIGNOFF PASS), signoff/pseudo_bias.toml (SIGNOFF PASS), signoff/reference.toml (SIGNOFF PASS), signoff/switches.toml (SIGNOFF PASS).
 
 ## Block diagram
 
@@ -38,7 +38,7 @@ Every figure below comes from the `signoff run` of signoff/singlespike.toml that
 | out | output | buffered output for a 1 pF ADC sampling capacitor |
 | bias_en | input | from the sequencer, 1 runs the channel and 0 powers it down |
 | settle | input | from the sequencer, 1 closes the fast-settle switches and its fall starts the release |
-| record | input | from the sequencer's ready, 1 pulls the settle gates to vss and opens vref's precharge |
+| record | input | from the sequencer's ready, 1 pulls the settle gates to vss, opens vref's precharge and sets the hold latch |
 | ib_trim2 | input | reference current trim, MSB, about 8 % a step, 100 is nominal |
 | ib_trim1 | input | reference current trim |
 | ib_trim0 | input | reference current trim, LSB |
@@ -93,42 +93,74 @@ Each input sees its own electrode model in every bench. The offset reaches the p
 
 ## Performance
 
-The margin is the distance from the worst figure to its nearer limit, in the row's unit. A source of "extracted" means the bench simulated every analog block that it holds from its drawn layout. Otherwise the source names the extracted blocks and those that ran as schematics. Mismatch rows give their fixed-seed samples in the corner where they ran. The logic's rows come from Icarus and the stock flow, which time their own slow and fast Liberty corners.
+The margin is the distance from the worst figure to its nearer limit, in the row's unit. A source of "extracted" means the bench simulated every analog block that it holds from its drawn layout and every kit standard cell from the kit's own layout. Otherwise the source names the extracted blocks, those that ran as schematics and the kit cells that ran from the kit's SPICE netlist. Mismatch rows give their fixed-seed samples in the corner where they ran. The logic's rows come from Icarus and the stock flow, which time their own slow and fast Liberty corners.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain | 38.5 to 40.5 | dB | 39.71 | 39.69 | 39.53 | 39.7 | 39.36 | 39.71 (tt) | 0.7876 | extracted | met |
-| noise | at most 8 | uVrms | 4.568 | 4.465 | 5.021 | 4.268 | 4.933 | 5.021 (ss_hot) | 2.979 | extracted | met |
-| low_corner | 50 to 250 | Hz | 109.8 | 107.9 | 112 | 113.3 | 117.7 | 107.9 (ss_cold) | 57.9 | extracted | met |
-| high_corner | at least 7000 | Hz | 9704 | 7802 | 8151 | 12163 | 12710 | 7802 (ss_cold) | 802.1 | extracted | met |
+| gain | 38.5 to 40.5 | dB | 39.71 | 39.7 | 39.54 | 39.69 | 39.35 | 39.71 (tt) | 0.7882 | extracted | met |
+| noise | at most 8 | uVrms | 4.573 | 4.457 | 5.03 | 4.273 | 4.965 | 5.03 (ss_hot) | 2.97 | extracted | met |
+| low_corner | 50 to 250 | Hz | 112.6 | 100.9 | 119.2 | 115.3 | 128.5 | 100.9 (ss_cold) | 50.94 | extracted | met |
+| high_corner | at least 7000 | Hz | 10606 | 8509 | 8922 | 13304 | 13970 | 8509 (ss_cold) | 1509 | extracted | met |
 | wakeup | at most 200 | us | 162.5 | 162.5 | 162.5 | 162.5 | 162.5 | 162.5 (tt) | 37.5 | extracted | met |
 | wakeup_mismatch | at most 200 | us | 8 samples, 162.5 to 162.5 |  |  |  |  | 162.5 (tt sample 1) | 37.5 | extracted | met |
-| powerdown_current | at most 100 | nA | 7.545 | 6.283 | 6.338 | 9.015 | 14.46 | 14.46 (ff_hot) | 85.54 | extracted | met |
-| active_power | at most 9.5 | uW | 5.928 |  |  |  |  | 5.928 (tt) | 3.572 | extracted | met |
-| function_typical | 38.5 to 40.5 | dB | 39.59 |  |  |  |  | 39.59 (tt) | 0.9131 | extracted | met |
-| function | 38.5 to 40.5 | dB | 39.59 | 39.58 | 39.48 | 39.61 | 39.37 | 39.37 (ff_hot) | 0.8679 | extracted | met |
-| phase_margin | at least 60 | deg | 101.8 | 101.3 | 102.4 | 101.2 | 102.6 | 101.2 (ff_cold) | 41.21 | extracted | met |
-| phase_margin_settle | at least 45 | deg | 95.58 | 95.63 | 95.21 | 95.6 | 94.35 | 94.35 (ff_hot) | 49.35 | extracted | met |
-| startup | at most 20 | us | 16.34 | 18.29 | 17.46 | 15.21 | 14.78 | 18.29 (ss_cold) | 1.708 | extracted | met |
-| model_noise | at most 10 | % | 2.571 | 2.983 | 3.407 | 1.721 | 1.425 | 3.407 (ss_hot) | 6.593 | model, from block runs | met |
+| powerdown_current | at most 100 | nA | 14.88 | 13.23 | 13.26 | 16.99 | 22.38 | 22.38 (ff_hot) | 77.62 | extracted | met |
+| active_power | at most 9.5 | uW | 6.298 |  |  |  |  | 6.298 (tt) | 3.202 | extracted | met |
+| function_typical | 38.5 to 40.5 | dB | 39.68 |  |  |  |  | 39.68 (tt) | 0.8201 | extracted | met |
+| function | 38.5 to 40.5 | dB | 39.68 | 39.68 | 39.59 | 39.67 | 39.44 | 39.68 (ss_cold) | 0.8172 | extracted | met |
+| phase_margin | at least 60 | deg | 101.6 | 101.2 | 102.2 | 101 | 102.3 | 101 (ff_cold) | 41.05 | extracted | met |
+| phase_margin_settle | at least 45 | deg | 95.51 | 95.56 | 95.17 | 95.52 | 94.35 | 94.35 (ff_hot) | 49.35 | extracted | met |
+| startup | at most 20 | us | 16.49 | 17.83 | 17.17 | 15.65 | 15.26 | 17.83 (ss_cold) | 2.166 | extracted | met |
+| model_noise | at most 10 | % | 2.59 | 2.939 | 3.423 | 1.826 | 1.572 | 3.423 (ss_hot) | 6.577 | model, from block runs | met |
 | sequencer_bench | at most 0 |  | no corner |  |  |  |  | 0 | 0 | logic, Icarus | met |
 | sequencer_reset | at most 0 |  | no corner |  |  |  |  | 0 | 0 | logic, Icarus | met |
 | sequencer_slack_slow | at least 0 | ns | no corner |  |  |  |  | 0.933 | 0.933 | logic, stock flow | met |
 | sequencer_slack_fast | at least 0 | ns | no corner |  |  |  |  | 0.295 | 0.295 | logic, stock flow | met |
 | sequencer_routing | at most 0 |  | no corner |  |  |  |  | 0 | 0 | logic, stock flow | met |
-| cmrr | at least 70 | dB | 20 samples, 69.04 to 81.36 |  |  |  |  | 69.04 (tt sample 9) | -0.9639 | extracted | missed (stretch) |
-| nef | at most 3.5 |  | 2.921 |  |  |  |  | 2.921 (tt) | 0.5794 | extracted | met (stretch) |
-| low_corner_untrimmed | printed | Hz | 109.8 | 82.04 | 85.22 | 143.5 | 148.1 |  |  | extracted | printed |
+| cmrr | at least 70 | dB | 20 samples, 71.53 to 81.2 |  |  |  |  | 71.53 (tt sample 7) | 1.531 | extracted | met (stretch) |
+| nef | at most 3.5 |  | 2.924 |  |  |  |  | 2.924 (tt) | 0.5759 | extracted | met (stretch) |
+| low_corner_untrimmed | printed | Hz | 112.6 | 77.23 | 91.07 | 145.5 | 161.1 |  |  | extracted | printed |
 
 The rows below are the design's own, each guarding a failure that the specification's rows would catch late or not at all.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| release_noise | at most 4.5 | mV | 2.21 | 2.125 | 2.362 | 2.116 | 2.399 | 2.399 (ff_hot) | 2.101 | extracted | met |
-| phase_margin_release | at least 45 | deg | 58.83 | 58.31 | 59.87 | 57.81 | 58.89 | 57.81 (ff_cold) | 12.81 | extracted | met |
-| saturation_margin | at least 50 | mV | 124.4 | 111.5 | 106 | 118.3 | 69.32 | 69.32 (ff_hot) | 19.32 | extracted | met |
-| vref_settling | at most 1 | mV | 0.2947 | 0.2732 | 0.5043 | 0.3821 | 0.4469 | 0.5043 (ss_hot) | 0.4957 | extracted | met |
-| model_noise_level | at most 8 | uVrms | 4.685 | 4.599 | 5.192 | 4.342 | 5.003 | 5.192 (ss_hot) | 2.808 | model, from block runs | met |
+| release_noise | at most 4.5 | mV | 2.138 | 1.937 | 2.185 | 2.115 | 2.379 | 2.379 (ff_hot) | 2.121 | extracted | met |
+| release_error_total | at most 5 | mV | 2.232 | 2.186 | 2.564 | 2.28 | 2.513 | 2.564 (ss_hot) | 2.436 | extracted | met |
+| phase_margin_release | at least 45 | deg | 58.85 | 57.97 | 59.88 | 54.03 | 58.87 | 54.03 (ff_cold) | 9.032 | extracted | met |
+| saturation_margin | at least 50 | mV | 122 | 109.5 | 108.5 | 115.8 | 72.25 | 72.25 (ff_hot) | 22.25 | extracted | met |
+| vref_settling | at most 1 | mV | 0.3305 | 0.3948 | 0.5212 | 0.4368 | 0.4916 | 0.5212 (ss_hot) | 0.4788 | extracted | met |
+| model_noise_level | at most 8 | uVrms | 4.692 | 4.588 | 5.202 | 4.351 | 5.043 | 5.202 (ss_hot) | 2.798 | model, from block runs | met |
+| low_corner_after_wake | 50 to 250 | Hz | 122.7 | 94.94 | 130.8 | 125.4 | 139.9 | 94.94 (ss_cold) | 44.94 | extracted | met |
+| low_corner_after_wake_spread | at most 0.2 |  | 0.09965 | 0.172 | 0.1061 | 0.06974 | 0.04251 | 0.172 (ss_cold) | 0.02795 | extracted | met |
+| gate_line_after_wake | at most 3 | mV | 1.764 | 0.4149 | 0.8842 | 1.683 | 1.614 | 1.764 (tt) | 1.236 | extracted | met |
+| startup_mismatch | at most 20 | us |  | 8 samples, 17.46 to 18.39 |  |  |  | 18.39 (ss_cold sample 8) | 1.615 | extracted | met |
+| high_corner_mismatch | at least 7000 | Hz |  | 20 samples, 7827 to 9889 |  |  |  | 7827 (ss_cold sample 15) | 827.2 | extracted | met |
+
+The rows release_noise and release_error_total are estimates from 20 seeded transients of the release at each corner, with noise sources sized from settle-mode .noise. With 20 seeds the one-sided 95 % upper bound of the three-sigma figure is 1.36 times the figure, from the chi-square distribution with 20 degrees of freedom. The total's bound adds the same margin to its noise part.
+
+| corner | release_noise (mV) | 95 % bound (mV) | release_error_total (mV) | total at the bound (mV) |
+|---|---|---|---|---|
+| tt | 2.138 | 2.902 | 2.232 | 2.997 |
+| ss_cold | 1.937 | 2.629 | 2.186 | 2.879 |
+| ss_hot | 2.185 | 2.966 | 2.564 | 3.345 |
+| ff_cold | 2.115 | 2.871 | 2.28 | 3.037 |
+| ff_hot | 2.379 | 3.23 | 2.513 | 3.364 |
+
+At the bound the total reaches 3.364 mV at ff_hot, against its limit of at most 5 mV.
+
+The model bench's wake-up figure (t_wake_model_us) is not a simulated wake-up. It is the length of the sequence, 163 us with 72 settle cycles, plus the time that the block runs' release error takes to decay into the 5 mV band. That error is the output's difference from its recording operating point once record has opened the switches, at most 0.6175 mV from the summing nodes and 0.2674 mV from vref over the corners. The decay adds 0 us, and the figure reads 163 us.
+
+## Supply current
+
+The channel draws these currents at tt while recording.
+
+| part | current (uA) | taken from |
+|---|---|---|
+| ota | 2.133 | the noise bench, the ground current of a copy of the OTA held at its pins |
+| buffer | 0.545 | the noise bench, the supply current of a copy of the buffer held at its pins |
+| sequencer as kit cells | 0.104 | the supply bench, the logic's own supply |
+| reference, pseudo_bias and the rest | 0.717 | the total less the parts above |
+| total | 3.499 | the supply bench, 6.298 uW at 1.8 V |
 
 ## Drawn blocks
 
@@ -137,10 +169,10 @@ Each drawn block has its own configuration of kind analog, which runs DRC in KLa
 | block | area (um2) | wiring capacitance (fF) | configuration |
 |---|---|---|---|
 | buffer | 955 | 51.62 | signoff/buffer.toml |
-| feedback | 68135 | 3643 | signoff/feedback.toml |
+| feedback | 67801 | 3632 | signoff/feedback.toml |
 | ota | 24587 | 588.7 | signoff/ota.toml |
-| pseudo_bias | 54616 | 4155 | signoff/pseudo_bias.toml |
-| reference | 69418 | 2533 | signoff/reference.toml |
+| pseudo_bias | 54259 | 3730 | signoff/pseudo_bias.toml |
+| reference | 60790 | 2436 | signoff/reference.toml |
 | switches | 12295 | 535.3 | signoff/switches.toml |
 
 signoff/buffer.toml, SIGNOFF PASS:
@@ -165,7 +197,7 @@ signoff/pseudo_bias.toml, SIGNOFF PASS:
 
 | row | limit | unit | tt | ss_cold | ff_hot | worst | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| code_reach | at least 1.48 |  | 1.775 | 1.768 | 1.762 | 1.762 (ff_hot) | 0.2815 | extracted | met |
+| code_reach | at least 1.48 |  | 1.761 | 1.75 | 1.75 | 1.75 (ss_cold) | 0.2698 | extracted | met |
 
 signoff/reference.toml, SIGNOFF PASS:
 
@@ -185,7 +217,7 @@ signoff/switches.toml, SIGNOFF PASS:
 
 ![Gain and phase](gain_phase.png)
 
-From the ac bench at tt, ss_cold, ff_hot, with buffer, feedback, ota, pseudo_bias, reference, switches extracted from layout.
+From the ac bench at tt, ss_cold, ff_hot, with buffer, feedback, ota, pseudo_bias, reference, sky130_fd_sc_hd__buf_2, switches extracted from layout.
 
 ### Input-referred noise density
 
@@ -225,4 +257,4 @@ The pseudo_bias and reference cells as `make layout` draws them.
 
 ## Open items
 
-- The stretch row cmrr is missed: 69.04 dB at tt sample 9 against at least 70.
+- Pending, antenna: Magic's antenna check with the kit's rules found nine violations on the drawn switches, reference and pseudo_bias in the review of the drawn channel, and no make target checks the drawn blocks yet.
