@@ -11,7 +11,7 @@ xmd ips ips vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=32 ad=4.64 as=4.64 pd=3
 * divider and the code units are 2 um long, because their nodes must settle from
 * power-down within the starting state at picoamperes a finger.
 xmn1 pdiv ips vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of xmd, 0.62 nA
-xmpd pdiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=56 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 56 fingers, 11 pA a finger; the default code then sits near 130 Hz, leaving trim range both ways
+xmpd pdiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=56 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 56 fingers, 11 pA a finger; the default code then sits near 113 Hz at tt, leaving trim range both ways
 xmp1 ndiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 fingers of xmpd, 176 pA
 xmnd ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 code units as the diode, so ndiv carries as much gate as it drives
 
@@ -24,6 +24,9 @@ xmnb boost ips vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=
 xmsb pdiv hold boost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, its leakage is picoamperes against pdiv's 0.62 nA
 
 * code-weighted sinks, one unit always on
+* At 11 pA the kit's model gives a finger of a many-finger device up to 20 % more current
+* than a single finger, so this netlist reads f_L up to 30 % low at ss. The drawn cell
+* has every finger as a device of its own, and its extraction is what the benches run.
 xmu0 vgps ndiv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ base unit, so code 0 still biases the gate
 xmb0 d0 ndiv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit
 xmb1 d1 ndiv vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
