@@ -46,14 +46,16 @@ The trim crossings swap the passives against the transistors. They were made wit
 
 ## Wake-up cases
 
-`make wake-cases CORNER=ss_cold` and `make wake-cases CORNER=ff_hot` run the wake-up at both settle clamps, and after a first wake that is aborted in settling (cycle 60) or in releasing (cycle 130). Each figure is the worse of the two starts, and every one of them ends at the rise of ready.
+`make wake-cases CORNER=ss_cold` runs the wake-up at both settle clamps, and after a first wake that is aborted in settling (cycle 60) or in releasing (cycle 130), on the schematics. Each figure is the worse of the two starts, and every one of them ends at the rise of ready. The run below was made after the gate line was held and precharged at wake.
 
-| case | ss_cold (us) | ff_hot (us) |
-|---|---|---|
-| settle clamp 48 | 138.5 | 138.5 |
-| settle clamp 80 | 170.5 | 170.5 |
-| wake aborted in settling, then a full wake | 162.5 | 162.5 |
-| wake aborted in releasing, then a full wake | 162.5 | 162.5 |
+| case | ss_cold (us) |
+|---|---|
+| settle clamp 48 | 138.5 |
+| settle clamp 80 | 170.5 |
+| wake aborted in settling, then a full wake | 162.5 |
+| wake aborted in releasing, then a full wake | 162.5 |
+
+`make wake-cases CORNER=ff_hot` no longer runs on this design. Its first case stops where the first record ends and bias_en falls, with ngspice's "timestep too small" at the source of the power-down join switch (xsw.xinn) on the schematics. It stops the same way with the hold clamp disconnected, and the circuit before the change ran through the same edge (138.5 us). The cause is not found yet. The wake-up and wake_step benches pass the same edge at ff_hot on the extracted channel in CI, and the item stands in signoff/pending.
 
 ## Electrode steps after a wake
 
