@@ -155,6 +155,7 @@ Each drawn block is signed off by its own configuration of kind analog, with DRC
 | signoff/switches.toml | settle_switch_resistance | at most 7.3 | kOhm | 4.746 | 12295 |
 
 - Pending, antenna: Magic's antenna check with the kit's rules found nine violations on the drawn switches, reference and pseudo_bias in the review of the drawn channel, and no make target checks the drawn blocks yet.
+- Pending, wake-cases: make wake-cases CORNER=ff_hot stops at the power-down edge after the first record on the schematics (ngspice timestep too small at the join switch), while the extracted channel passes the same edge in CI; cause not found.
 
 <!-- end of results -->
 

@@ -258,3 +258,4 @@ The pseudo_bias and reference cells as `make layout` draws them.
 ## Open items
 
 - Pending, antenna: Magic's antenna check with the kit's rules found nine violations on the drawn switches, reference and pseudo_bias in the review of the drawn channel, and no make target checks the drawn blocks yet.
+- Pending, wake-cases: make wake-cases CORNER=ff_hot stops at the power-down edge after the first record on the schematics (ngspice timestep too small at the join switch), while the extracted channel passes the same edge in CI; cause not found.
