@@ -55,14 +55,20 @@ def subcircuits(path, error=RuntimeError):
     return names
 
 
-def _scan(path, names, seen, error):
+def _first_visit(path, seen, error):
+    """The file's lines on its first visit, None once seen, and an error where it is missing."""
     path = path.resolve()
     if path in seen:
-        return
+        return None
     seen.add(path)
     if not path.is_file():
         raise error(f"{path}: no such file")
-    for line in path.read_text(errors="replace").splitlines():
+    return path.read_text(errors="replace").splitlines()
+
+
+def _scan(path, names, seen, error):
+    lines = _first_visit(path, seen, error)
+    for line in lines or []:
         words = line.split()
         if len(words) < 2:
             continue
@@ -85,14 +91,12 @@ def inline(path, leave_out, replacements=None, error=RuntimeError):
 
 
 def _inline(path, leave_out, replacements, lines, seen, error):
-    path = path.resolve()
-    if path in seen:
+    text = _first_visit(path, seen, error)
+    if text is None:
         return
-    seen.add(path)
-    if not path.is_file():
-        raise error(f"{path}: no such file")
+    path = path.resolve()
     skipping = None
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text:
         words = line.split()
         keyword = words[0].lower() if words else ""
 
