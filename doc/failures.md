@@ -220,7 +220,7 @@ pseudo_bias pulled the gate line vgps to vdd in power-down. At wake, the replica
 
 ## Precharge undone by vwell at ss_cold
 
-The first precharge worked on the schematics but not extracted. The extracted wells put about 5 pF on vwell, whose chain ran at 50 nA, so at ss_cold vwell was still 0.5 V short when the hold ended and lifted the gate line 180 mV to the slow side during settling, where the precharge replica's sinks pull down with only 9 nA. The vwell chain now runs at 200 nA, like the follower's copy chain, and vwell is settled within the starting state.
+The first precharge worked on the schematics but not extracted. The extracted wells put about 5 pF on vwell, whose chain ran at 50 nA, so at ss_cold vwell was still 0.5 V short when the hold ended and lifted the gate line 180 mV to the slow side during settling (`signoff sim signoff/singlespike.toml gate_wake --corner ss_cold`, extracted), where the precharge replica's sinks pull down with only 9 nA. The vwell chain now runs at 200 nA, like the follower's copy chain, and vwell is settled within the starting state.
 
 ## Divider boost too weak on the extracted block
 
@@ -228,7 +228,7 @@ With four boost fingers the divider reached its operating point only as the hold
 
 ## Precharge replica's landing spread over process
 
-A 20/1 um precharge replica landed 14 mV above the operating point at ss_cold and 24 mV below it at ff_hot on the extracted block, because the threshold of a 1 um device does not track that of the 20 um replica. The 50/2 um replica lands 3 mV below at ss_cold and 42 mV below at ff_hot, on the conductive side at every corner.
+A 20/1 um precharge replica landed 14 mV above the operating point at ss_cold and 24 mV below it at ff_hot on the extracted block (the gate_wake bench at each corner), because the threshold of a 1 um device does not track that of the 20 um replica. The 50/2 um replica lands 3 mV below at ss_cold and 42 mV below at ff_hot in the wake_step bench of the CI run, on the conductive side at every corner.
 
 ## Start-up slowed by the heavier vwell chain
 
@@ -240,4 +240,4 @@ The loop bench named the source that holds the settle gate line "hold", which be
 
 ## Recording operating point on the precharge latch's metastable point
 
-With record high and settle low, the vref precharge latch had two stable states, and the operating point of the function, start-up and vref benches landed between them (seen and seen_n both 0.84 V at ff_hot, about 34 uA of crowbar current), so ngspice fell back to a transient operating point. record now sets the latch too.
+With record high and settle low, the vref precharge latch had two stable states, and the operating point of the function, start-up and vref benches landed between them (seen and seen_n both 0.84 V at ff_hot, about 34 uA of crowbar current, in the review of the drawn channel), so ngspice fell back to a transient operating point, as signoff's notes said. record now sets the latch too.
