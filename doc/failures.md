@@ -224,7 +224,7 @@ The first precharge worked on the schematics but not extracted. The extracted we
 
 ## Divider boost too weak on the extracted block
 
-With four boost fingers the divider reached its operating point only as the hold ended at ss_cold, because the reference delivers ips late there and pdiv carries its wiring. ndiv then charged on 176 pA and lagged by 0.5 ms. Sixteen fingers (about 80 nA) now overdrive pdiv and ndiv to the conductive side within the few microseconds between the reference's start and the end of the hold.
+With four boost fingers the divider reached its operating point only as the hold ended at ss_cold, because the reference delivers ips late there and pdiv carries its wiring. ndiv then charged on 176 pA and lagged by 0.5 ms, in a transient of the extracted cells at ss_cold made outside the benches. Sixteen fingers (about 80 nA) now overdrive pdiv and ndiv to the conductive side within the few microseconds between the reference's start and the end of the hold.
 
 ## Precharge replica's landing spread over process
 
