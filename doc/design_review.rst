@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. A review of the first cut and of the plan's revision added R12 to R20, a review of the release and vref change added C1 to C5, and a review of the drawn channel added V1 to V12 and W1 to W4. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
+The plan of singlespike was reviewed before any circuit existed, from the specification and the plan alone. Each finding below is a failing case that the review could show, the fix that the plan took, and the test or run that covers it in this repository now. A second review of the plan added cases S1 and S2, which were then simulated here. A review of the first cut and of the plan's revision added R12 to R20, a review of the release and vref change added C1 to C5, a review of the drawn channel added V1 to V12 and W1 to W4, and a reading of the datasheet against the wake-up row added D1. Figures come from the clean-clone CI run recorded in the README, unless a row names another command.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan of singlespike was reviewed before any circuit existed, from the specif
      - Headroom not watched at the fast corners
      - The ac bench lists every device's operating point and prints the smallest margin with its device.
      - Own row saturation_margin at 50 mV at every corner (72.3 to 128.6 mV, the input pair at ff_hot the closest).
+   * - D1
+     - Ready rises 163 cycles after wake at 72 settle cycles: a clk below 0.81 MHz misses the wake-up row, and no document required 1 MHz.
+     - Breaks wake-up at slower clocks
+     - Datasheet and README state 1 MHz.
+     - None needed.
 
 Review of the release and vref change
 -------------------------------------

@@ -59,7 +59,7 @@ The supply current of each block is given under Results. The macro `singlespike`
 | ib_trim2..0 | input | reference current trim, about 8 % a step, 100 nominal |
 | fl_trim3..0 | input | pseudo-resistor bias code, 1000 nominal |
 
-The sequencer (`sequencer` in rtl/sequencer.sv) takes clk, rst_n, wake and settle_cycles[7:0], and drives bias_en, settle and ready.
+The sequencer (`sequencer` in rtl/sequencer.sv) takes clk, at 1 MHz, rst_n, wake and settle_cycles[7:0], and drives bias_en, settle and ready.
 
 | state | bias_en | settle | ready | length at 1 MHz |
 |---|---|---|---|---|

@@ -51,7 +51,7 @@ The sequencer drives bias_en, settle and record from these pins.
 
 | pin | direction | function |
 |---|---|---|
-| clk | input | 1 MHz in every bench, stopped by a kit clock gate while off |
+| clk | input | 1 MHz, which the state lengths and every wake-up figure assume, stopped by a kit clock gate while off |
 | rst_n | input | asynchronous reset, active low |
 | wake | input | 1 records and 0 powers the channel down, asynchronous to clk |
 | settle_cycles[7:0] | input | cycles of fast settle, clamped to 48 to 80, 72 in the benches |
@@ -70,7 +70,7 @@ A falling wake or rst_n returns the sequencer to off within three cycles from an
 
 ## Operating conditions
 
-Binding rows hold from 1.62 to 1.98 V and from 0 to 70 C. The trim code is set once at 27 C and 1.8 V for each process corner and then held. Every row is judged at these corners.
+Binding rows hold from 1.62 to 1.98 V and from 0 to 70 C. The trim code is set once at 27 C and 1.8 V for each process corner and then held. The sequencer's clk runs at 1 MHz. Every row is judged at these corners.
 
 | corner | process | vdd (V) | temperature (C) | resistors | capacitors |
 |---|---|---|---|---|---|
