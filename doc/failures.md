@@ -241,3 +241,7 @@ The loop bench named the source that holds the settle gate line "hold", which be
 ## Recording operating point on the precharge latch's metastable point
 
 With record high and settle low, the vref precharge latch had two stable states, and the operating point of the function, start-up and vref benches landed between them (seen and seen_n both 0.84 V at ff_hot, about 34 uA of crowbar current, in the review of the drawn channel), so ngspice fell back to a transient operating point, as signoff's notes said. record now sets the latch too.
+
+## Release bench stopped by signoff's time-out
+
+The release bench runs twenty seeded transients a corner one after another, and a bench without a time of its own gets signoff's default of 30 minutes a run. In a clean-clone CI run on a loaded 8-core host, where the whole run took 88.5 min and 516 CPU minutes against 31.7 min and 189 before, each corner had run only 16 to 17 seeds when the 30 minutes ran out, and release_noise and release_error_total gave no value. The circuits were unchanged. The bench now has 60 minutes a run; the seeds and the figure are the same.
