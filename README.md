@@ -81,7 +81,7 @@ The channel records from the rise of ready. pseudo_bias holds the pseudo-resisto
 
 <!-- results: written by make datasheet from the last signoff run; edit singlespike/datasheet.py, not this part -->
 
-The figures in this part come from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-25 22:45 UTC on commit d3988d0 with uncommitted changes. It ended SIGNOFF PASS. The drawn blocks' own configurations ran in the same checkout, and doc/datasheet.md gives every corner of every row.
+The figures in this part come from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-26 08:27 UTC on commit 09433a7 with uncommitted changes. It ended SIGNOFF PASS. The drawn blocks' own configurations ran in the same checkout, and doc/datasheet.md gives every corner of every row.
 
 The channel draws these currents at tt while recording.
 
@@ -197,4 +197,4 @@ You need ngspice 45, Magic and netgen with the sky130A PDK under `$PDK_ROOT`, Ic
 
 ## CI
 
-`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws every block, runs pytest, then `signoff run` on the seven configurations, writes the datasheet and prints signoff/pending. Its last run on a clean clone with an empty HOME took 31 min 42 s of wall time on 8 cores, over the aim of 30 minutes, and 189 CPU minutes. Each of the seven configurations ended SIGNOFF PASS.
+`.ci/run` installs the Python packages and runs `make check`. That rebuilds the tables and sizes and fails if circuits/sizes.spice changes, builds the sequencer for Icarus and through the stock OpenROAD flow, draws every block, runs pytest, then `signoff run` on the seven configurations, writes the datasheet and prints signoff/pending. Its last run on a clean clone with an empty HOME took 101 min 13 s of wall time and 648 CPU minutes on a loaded 8-core host, over the aim of 30 minutes; the run before it, on the same circuits on a quiet host, took 31 min 42 s and 189 CPU minutes. Each of the seven configurations ended SIGNOFF PASS.

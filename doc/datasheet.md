@@ -4,7 +4,7 @@
 
 singlespike is one neural spike recording channel for SKY130 at 1.8 V. A capacitive-feedback amplifier with a telescopic cascode OTA gives about 40 dB from the electrode to a source-follower output that drives a 1 pF ADC sampling capacitor. MOS pseudo-resistors across C2 set the low corner, which a 4-bit code trims once per process corner. A beta-multiplier reference biases the channel, and a SystemVerilog sequencer wakes it from power-down through fast settle and a tracked release.
 
-Every figure below comes from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-25 22:45 UTC on commit d3988d0, with signoff 1.6c and the verdict SIGNOFF PASS. The drawn blocks were signed off by their own configurations in the same checkout: signoff/buffer.toml (SIGNOFF PASS), signoff/feedback.toml (SIGNOFF PASS), signoff/ota.toml (SIGNOFF PASS), signoff/pseudo_bias.toml (SIGNOFF PASS), signoff/reference.toml (SIGNOFF PASS), signoff/switches.toml (SIGNOFF PASS).
+Every figure below comes from the `signoff run` of signoff/singlespike.toml that finished at 2026-12-26 08:27 UTC on commit 09433a7, with signoff 1.6c and the verdict SIGNOFF PASS. The drawn blocks were signed off by their own configurations in the same checkout: signoff/buffer.toml (SIGNOFF PASS), signoff/feedback.toml (SIGNOFF PASS), signoff/ota.toml (SIGNOFF PASS), signoff/pseudo_bias.toml (SIGNOFF PASS), signoff/reference.toml (SIGNOFF PASS), signoff/switches.toml (SIGNOFF PASS).
 
 ## Block diagram
 
