@@ -244,4 +244,4 @@ With record high and settle low, the vref precharge latch had two stable states,
 
 ## Release bench stopped by signoff's time-out
 
-The release bench runs twenty seeded transients a corner one after another, and a bench without a time of its own gets signoff's default of 30 minutes a run. In a clean-clone CI run on a loaded 8-core host, where the whole run took 88.5 min and 516 CPU minutes against 31.7 min and 189 before, each corner had run only 16 to 17 seeds when the 30 minutes ran out, and release_noise and release_error_total gave no value. The circuits were unchanged. The bench now has 60 minutes a run; the seeds and the figure are the same. In the next clean-clone CI run, on the same loaded host, each corner's release run took 36 to 38 min and both rows were met.
+The release bench runs twenty seeded transients a corner one after another, and a bench without a time of its own gets signoff's default of 30 minutes a run. In the clean-clone CI run of commit 5361c8b on a loaded 8-core host, where the whole run took 88.5 min and 516 CPU minutes against 31.7 min and 189 before, each corner had run only 16 to 17 seeds when the 30 minutes ran out, and release_noise and release_error_total gave no value. The circuits were unchanged. The bench now has 60 minutes a run; the seeds and the figure are the same. In the clean-clone CI run of commit 09433a7, on the same loaded host, each corner's release run took 36 to 38 min and both rows were met.
